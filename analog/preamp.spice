@@ -1,0 +1,64 @@
+* ---------------------------------------------------------------------------
+* preamp.spice   auto-zeroed PMOS-input preamp with skewed mirror
+* ---------------------------------------------------------------------------
+.subckt preamp vdd vss vx ramp pix vtail az skew out
+Xcore vdd vss vx ramp pix vtail az skew out out preamp_core
+.ends preamp
+
+* ---------------------------------------------------------------------------
+* Core with the auto-zero feedback end brought out
+* ---------------------------------------------------------------------------
+* The stability testbench opens the auto-zero loop between out and fb. The
+* preamp above closes it with a plain connection.
+.subckt preamp_core vdd vss vx ramp pix vtail az skew out fb
+
+* ---------------------------------------------------------------------------
+* Tail and input pair
+* ---------------------------------------------------------------------------
+* tail copies the current-control diode, 1 uA
+XMT   cs    vtail vdd   vdd   sky130_fd_pr__pfet_01v8 w=4   l=2   as=1.16  ad=1.16  ps=8.58  pd=8.58
+
+* W/L 300 keeps the pair in deep weak inversion, so the 2:1 offset is n*UT*ln2
+* n-well on the common source lowers VSG by the body effect
+* 30 fingers share 15 drain and 16 source stripes of 0.29 um, since the drain
+* junction of M2 is the largest load on out
+XM1   diode g1    cs    cs    sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=30 as=23.2 ad=21.75 ps=169.3 pd=158.7
+XM2   out   g2    cs    cs    sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=30 as=23.2 ad=21.75 ps=169.3 pd=158.7
+
+* ---------------------------------------------------------------------------
+* Mirror on vx with switched second leg
+* ---------------------------------------------------------------------------
+* W/L 10 keeps VGS low enough for tail headroom at the slow corner
+XM3   diode diode vx    vss   sky130_fd_pr__nfet_01v8 w=10  l=1   nf=2  as=2.9   ad=2.9   ps=21.16 pd=21.16
+XM4   out   diode vx    vss   sky130_fd_pr__nfet_01v8 w=10  l=1   nf=2  as=2.9   ad=2.9   ps=21.16 pd=21.16
+XM4b  out   diode leg   vss   sky130_fd_pr__nfet_01v8 w=10  l=1   nf=2  as=2.9   ad=2.9   ps=21.16 pd=21.16
+
+* skew switch sits at the source end, so its charge goes into vx and its
+* 0.3 mV drop at 0.33 uA moves the offset by well under 1 mV
+XMS   leg   skew  vx    vss   sky130_fd_pr__nfet_01v8 w=1   l=0.15      as=0.29  ad=0.29  ps=2.58  pd=2.58
+
+* ---------------------------------------------------------------------------
+* Auto-zero switches and input couplings
+* ---------------------------------------------------------------------------
+* minimum NMOS switches, one each side, so their injection is common-mode
+XSR   g1    az    diode vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     as=0.122 ad=0.122 ps=1.42  pd=1.42
+XSP   g2    az    fb    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     as=0.122 ad=0.122 ps=1.42  pd=1.42
+
+* equal MIM couplings near 1 pF, top plate on the gate
+XCR   ramp  g1    sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCP   pix   g2    sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* ---------------------------------------------------------------------------
+* Estimated wire loads
+* ---------------------------------------------------------------------------
+* gate routes drawn alike, so the two couplings stay matched
+Cg1   g1    vss   4f
+Cg2   g2    vss   4f
+Ccs   cs    vss   3f
+Cd1   diode vss   3f
+Cout  out   vss   3f
+* bottom plates to substrate
+Cbr   ramp  vss   20f
+Cbp   pix   vss   20f
+
+.ends preamp_core

@@ -1,0 +1,51 @@
+* ---------------------------------------------------------------------------
+* second_stage.spice   gain stage, level restore and output inverter
+* ---------------------------------------------------------------------------
+.subckt second_stage vdd vss vx in vbp pd out
+
+* ---------------------------------------------------------------------------
+* Common-source stage on vx
+* ---------------------------------------------------------------------------
+* Small on purpose: its gate is the main load on the preamp output, and at
+* W/L 2 it trips about 0.1 V above the balance level, 1 mV at the preamp input
+XMN   gain  in    vx    vss   sky130_fd_pr__nfet_01v8 w=1    l=0.5      as=0.29  ad=0.29  ps=2.58  pd=2.58
+* load copies the current-control diode, 1 uA
+XMP   gain  vbp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=2    l=2        as=0.58  ad=0.58  ps=4.58  pd=4.58
+
+* Power-down parks the stage output on vx, with the load already off. A clamp
+* to ground would draw current from vx through XMN whenever the input is high.
+XMPD  gain  pd    vx    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     as=0.122 ad=0.122 ps=1.42  pd=1.42
+
+* ---------------------------------------------------------------------------
+* Level restore
+* ---------------------------------------------------------------------------
+* The stage swings from vx to vdd. Its inverse is made on the vx rail, and
+* only PMOS devices see the vx-referred levels, so no device is left half on
+* when the input rests at vx.
+XMIP  gainb gain  vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15     as=0.244 ad=0.244 ps=2.26  pd=2.26
+XMIN  gainb gain  vx    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5      as=0.122 ad=0.122 ps=1.42  pd=1.42
+
+* cross-coupled NMOS pair is long so the PMOS pull-ups win at every corner.
+* Devices that stand off in power-down are 0.5 um long to keep their leakage
+* at 85 C to a few nA.
+XMRA  high  gain  vdd   vdd   sky130_fd_pr__pfet_01v8 w=4    l=0.5      as=1.16  ad=1.16  ps=8.58  pd=8.58
+XMRB  low   gainb vdd   vdd   sky130_fd_pr__pfet_01v8 w=4    l=0.5      as=1.16  ad=1.16  ps=8.58  pd=8.58
+XMLA  high  low   vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=2        as=0.122 ad=0.122 ps=1.42  pd=1.42
+XMLB  low   high  vss   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=2        as=0.122 ad=0.122 ps=1.42  pd=1.42
+
+* ---------------------------------------------------------------------------
+* Output inverter
+* ---------------------------------------------------------------------------
+* sized for a few fF of route and one buf_1 input
+XMOP  out   low   vdd   vdd   sky130_fd_pr__pfet_01v8 w=1    l=0.15     as=0.29  ad=0.29  ps=2.58  pd=2.58
+XMON  out   low   vss   vss   sky130_fd_pr__nfet_01v8 w=1    l=0.5      as=0.29  ad=0.29  ps=2.58  pd=2.58
+
+* ---------------------------------------------------------------------------
+* Estimated wire loads
+* ---------------------------------------------------------------------------
+Cgain  gain  vss  3f
+Cgainb gainb vss  2f
+Chigh  high  vss  2f
+Clow   low   vss  2f
+
+.ends second_stage

@@ -1,0 +1,95 @@
+* ---------------------------------------------------------------------------
+* row_sources.spice   supplies, clock, ramp and logic for column benches
+* ---------------------------------------------------------------------------
+* Cycle n of the row starts at the clock edge tn = 50.25 ns + n * 20 ns (the
+* first edge after reset release is cycle 0). The ramp corners are placed on
+* those edges, as row_timer counts them.
+
+* ---------------------------------------------------------------------------
+* Supplies
+* ---------------------------------------------------------------------------
+Vdd    vdd   0 {vdd}
+Vddd   vddd  0 {vddd}
+
+* ---------------------------------------------------------------------------
+* 50 MHz clock and reset, through the clock driver's impedance
+* ---------------------------------------------------------------------------
+Vclk   clk_source 0 pulse(0 {vddd} 10n 0.5n 0.5n 9.5n 20n)
+Rclk   clk_source clk 200
+Cclk   clk   0 20f
+Vrst   rst_n 0 pwl(0 0 35n 0 35.5n {vddd})
+Vstart start 0 {vddd}
+
+* ---------------------------------------------------------------------------
+* Ramp generator, 0.5 mV per clock
+* ---------------------------------------------------------------------------
+* Auto-zero level ramp_base; 64 LSB above it from cycle 100; reset ramp over
+* cycles 125 to 253; back to the top at 253; signal ramp from cycle 303 for
+* 1152 clocks; back to ramp_base at 1455. The source impedance is that of a
+* ramp buffer shared by many columns.
+.param ramp_base = 1.0
+.param ramp_top  = {ramp_base + 0.032}
+.param t_edge    = 50.25n
+.param t_clock   = 20n
+Vramp  ramp_source 0 pwl(
++ 0                             {ramp_base}
++ {t_edge + 100*t_clock}        {ramp_base}
++ {t_edge + 100*t_clock + 40n}  {ramp_top}
++ {t_edge + 125*t_clock}        {ramp_top}
++ {t_edge + 253*t_clock}        {ramp_top - 0.064}
++ {t_edge + 253*t_clock + 100n} {ramp_top}
++ {t_edge + 303*t_clock}        {ramp_top}
++ {t_edge + 1455*t_clock}       {ramp_top - 0.576}
++ {t_edge + 1455*t_clock + 100n} {ramp_base} )
+Rramp  ramp_source ramp 2k
+Cramp  ramp  0 200f
+
+* ---------------------------------------------------------------------------
+* Conversion logic, row timer and three column controls in Icarus
+* ---------------------------------------------------------------------------
+* Inputs per column k: tm1_k tm0_k cmp_main_k cmp_rep_k. Outputs: the row
+* timer's pd sample az skew tx, then per column gate_main gate_rep code[9:0].
+aadc [clk rst_n start
++     tm1_0 tm0_0 cmp_main_0 cmp_rep_0
++     tm1_1 tm0_1 cmp_main_1 cmp_rep_1
++     tm1_2 tm0_2 cmp_main_2 cmp_rep_2]
++    [d_clk d_rst_n d_start
++     d_tm1_0 d_tm0_0 d_cmp_main_0 d_cmp_rep_0
++     d_tm1_1 d_tm0_1 d_cmp_main_1 d_cmp_rep_1
++     d_tm1_2 d_tm0_2 d_cmp_main_2 d_cmp_rep_2] to_logic
+.model to_logic adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
+
+alogic [d_clk d_rst_n d_start
++     d_tm1_0 d_tm0_0 d_cmp_main_0 d_cmp_rep_0
++     d_tm1_1 d_tm0_1 d_cmp_main_1 d_cmp_rep_1
++     d_tm1_2 d_tm0_2 d_cmp_main_2 d_cmp_rep_2]
++    [d_pd d_sample d_az d_skew d_tx
++     d_gm_0 d_gr_0 d_c0_9 d_c0_8 d_c0_7 d_c0_6 d_c0_5 d_c0_4 d_c0_3 d_c0_2 d_c0_1 d_c0_0
++     d_gm_1 d_gr_1 d_c1_9 d_c1_8 d_c1_7 d_c1_6 d_c1_5 d_c1_4 d_c1_3 d_c1_2 d_c1_1 d_c1_0
++     d_gm_2 d_gr_2 d_c2_9 d_c2_8 d_c2_7 d_c2_6 d_c2_5 d_c2_4 d_c2_3 d_c2_2 d_c2_1 d_c2_0]
++    column_logic
+.model column_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/column_cosim.vvp"]
+
+* Switch controls and gates leave the logic as vddd levels with real edges
+adac [d_pd d_sample d_az d_skew d_tx d_gm_0 d_gr_0 d_gm_1 d_gr_1 d_gm_2 d_gr_2]
++    [pd sample az skew tx_logic gate_main_0 gate_rep_0 gate_main_1 gate_rep_1
++     gate_main_2 gate_rep_2] from_logic
+.model from_logic dac_bridge out_low=0 out_high={vddd} t_rise=200p t_fall=200p
+
+* Codes, read at the end of a run
+acode [d_c0_9 d_c0_8 d_c0_7 d_c0_6 d_c0_5 d_c0_4 d_c0_3 d_c0_2 d_c0_1 d_c0_0
++      d_c1_9 d_c1_8 d_c1_7 d_c1_6 d_c1_5 d_c1_4 d_c1_3 d_c1_2 d_c1_1 d_c1_0
++      d_c2_9 d_c2_8 d_c2_7 d_c2_6 d_c2_5 d_c2_4 d_c2_3 d_c2_2 d_c2_1 d_c2_0]
++     [c0_9 c0_8 c0_7 c0_6 c0_5 c0_4 c0_3 c0_2 c0_1 c0_0
++      c1_9 c1_8 c1_7 c1_6 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0
++      c2_9 c2_8 c2_7 c2_6 c2_5 c2_4 c2_3 c2_2 c2_1 c2_0] code_out
+.model code_out dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
+
+* ---------------------------------------------------------------------------
+* Pixel row controls
+* ---------------------------------------------------------------------------
+* The reset gate is boosted to 3.0 V so the floating diffusion resets to the
+* full vdd. It is released at cycle 40, before auto-zero samples the column.
+Vrstg  pixel_reset 0 pwl(0 3.0 {t_edge + 40*t_clock} 3.0 {t_edge + 40*t_clock + 2n} 0)
+Vsel   pixel_select 0 {vdd}
+Rtx    tx_logic pixel_tx 1k

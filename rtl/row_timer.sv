@@ -1,0 +1,109 @@
+// ---------------------------------------------------------------------------
+// row_timer.sv   global row schedule and ramp count
+// ---------------------------------------------------------------------------
+`timescale 1ns/1ps
+
+module row_timer (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       start,
+    output logic       pd,
+    output logic       sample,
+    output logic       az,
+    output logic       skew,
+    output logic       tx,
+    output logic [1:0] conv,
+    output logic       lap,
+    output logic [2:0] msb_phase,
+    output logic [6:0] lsb_phase
+);
+
+    // Row schedule in clock cycles from the row's first clock
+    localparam int SampleEnd   = 45;
+    localparam int AzStart     = 50;
+    localparam int SkewStart   = 100;
+    localparam int ResetStart  = 125;
+    localparam int ResetLength = 128;
+    localparam int TxStart     = 263;
+    localparam int TxLength    = 25;
+    localparam int SignalStart = 303;
+    localparam int SignalLength = 1152;
+    localparam int RowLength   = 1463;
+
+    localparam logic [1:0] ConvReset  = 2'b01;
+    localparam logic [1:0] ConvSignal = 2'b10;
+
+    logic        active;
+    logic [10:0] cycle;
+    logic        next_active;
+    logic [10:0] next_cycle;
+    logic [9:0]  ramp_count;
+
+    // Cycle counter
+    always_comb begin
+        next_active = active;
+        next_cycle  = cycle;
+        if (active) begin
+            if (cycle == 11'(RowLength - 1)) begin
+                next_active = start;
+                next_cycle  = '0;
+            end else begin
+                next_cycle = cycle + 11'd1;
+            end
+        end else if (start) begin
+            next_active = 1'b1;
+            next_cycle  = '0;
+        end
+    end
+
+    always_comb begin
+        if (next_cycle >= 11'(SignalStart))
+            ramp_count = 10'(next_cycle - 11'(SignalStart));
+        else if (next_cycle >= 11'(ResetStart))
+            ramp_count = 10'(next_cycle - 11'(ResetStart));
+        else
+            ramp_count = '0;
+    end
+
+    // Registered outputs, so that no decode glitch reaches a switch
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            active    <= 1'b0;
+            cycle     <= '0;
+            pd        <= 1'b1;
+            sample    <= 1'b0;
+            az        <= 1'b0;
+            skew      <= 1'b0;
+            tx        <= 1'b0;
+            conv      <= 2'b00;
+            lap       <= 1'b0;
+            msb_phase <= '0;
+            lsb_phase <= '0;
+        end else begin
+            active <= next_active;
+            cycle  <= next_cycle;
+            pd     <= !next_active;
+            sample <= next_active && next_cycle < 11'(SampleEnd);
+            az     <= next_active && next_cycle >= 11'(AzStart) && next_cycle < 11'(SkewStart);
+            skew   <= next_active && next_cycle >= 11'(SkewStart)
+                      && next_cycle < 11'(SignalStart + SignalLength);
+            tx     <= next_active && next_cycle >= 11'(TxStart)
+                      && next_cycle < 11'(TxStart + TxLength);
+
+            if (next_active && next_cycle >= 11'(ResetStart)
+                && next_cycle < 11'(ResetStart + ResetLength))
+                conv <= ConvReset;
+            else if (next_active && next_cycle >= 11'(SignalStart)
+                     && next_cycle < 11'(SignalStart + SignalLength))
+                conv <= ConvSignal;
+            else
+                conv <= 2'b00;
+
+            lap       <= next_active && next_cycle >= 11'(SignalStart + 1024)
+                         && next_cycle < 11'(SignalStart + SignalLength);
+            msb_phase <= ramp_count[9:7];
+            lsb_phase <= ramp_count[6:0];
+        end
+    end
+
+endmodule

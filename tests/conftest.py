@@ -1,0 +1,11 @@
+# ---------------------------------------------------------------------------
+# conftest.py   shared test fixtures
+# ---------------------------------------------------------------------------
+from pathlib import Path
+
+import pytest
+
+
+@pytest.fixture
+def cases():
+    return Path(__file__).parent / "cases"

@@ -1,0 +1,23 @@
+# ---------------------------------------------------------------------------
+# wane_slope   measurements on column simulation results
+# ---------------------------------------------------------------------------
+from wane_slope.codes import code_error, dnl_inl, ideal_code, Linearity
+from wane_slope.waveform import (
+    crossing_times,
+    settled_error_pct,
+    settling_time,
+    window_clocks,
+)
+from wane_slope.wrdata import read_wrdata
+
+__all__ = [
+    "Linearity",
+    "code_error",
+    "crossing_times",
+    "dnl_inl",
+    "ideal_code",
+    "read_wrdata",
+    "settled_error_pct",
+    "settling_time",
+    "window_clocks",
+]
