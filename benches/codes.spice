@@ -8,20 +8,20 @@ codes: double-sampled codes at 96, 160 and 224 LSB, gated mode
 .option gmin=1e-15
 
 * Photo charge per column, for column steps near 48, 80 and 112 mV
-.param charge_0 = 0.30f
-.param charge_1 = 0.50f
-.param charge_2 = 0.70f
+.param charge_0 = 0.245f
+.param charge_1 = 0.408f
+.param charge_2 = 0.571f
 
 * ---------------------------------------------------------------------------
 * Three columns in gated mode
 * ---------------------------------------------------------------------------
-Xpixel_0 vdd 0 col_0 pixel_reset pixel_tx pixel_select pixel charge={charge_0}
+Xpixel_0 vdd 0 col_0 pixel_reset pixel_tx pixel_select pixel charge={charge_0} t_expose=0.6u
 Xcolumn_0 vdd 0 vddd col_0 ramp pd sample az skew gate_main_0 gate_rep_0
 + cmp_main_0 cmp_rep_0 column
-Xpixel_1 vdd 0 col_1 pixel_reset pixel_tx pixel_select pixel charge={charge_1}
+Xpixel_1 vdd 0 col_1 pixel_reset pixel_tx pixel_select pixel charge={charge_1} t_expose=0.6u
 Xcolumn_1 vdd 0 vddd col_1 ramp pd sample az skew gate_main_1 gate_rep_1
 + cmp_main_1 cmp_rep_1 column
-Xpixel_2 vdd 0 col_2 pixel_reset pixel_tx pixel_select pixel charge={charge_2}
+Xpixel_2 vdd 0 col_2 pixel_reset pixel_tx pixel_select pixel charge={charge_2} t_expose=0.6u
 Xcolumn_2 vdd 0 vddd col_2 ramp pd sample az skew gate_main_2 gate_rep_2
 + cmp_main_2 cmp_rep_2 column
 
@@ -42,10 +42,11 @@ Bcode_2 code_2 0 V = v(c2_0) + 2*v(c2_1) + 4*v(c2_2) + 8*v(c2_3) + 16*v(c2_4)
 
 .control
 set num_threads=1
-save col_0 col_1 col_2 cmp_main_0 cmp_rep_0 cmp_main_1 cmp_rep_1 cmp_main_2 cmp_rep_2
+save az pd sample ramp gate_main_0 gate_rep_0 xcolumn_0.out_main xcolumn_0.out_rep col_0 col_1 col_2 cmp_main_0 cmp_rep_0 cmp_main_1 cmp_rep_1 cmp_main_2 cmp_rep_2
 + code_0 code_1 code_2
 * Runs to cycle 620, past the main flip of the largest code
 tran 2n 12.45u
+wrdata debug.txt v(col_0) v(cmp_main_0) v(cmp_rep_0) v(code_0) v(az) v(gate_main_0) v(gate_rep_0) v(ramp) v(pd) v(sample) v(xcolumn_0.out_main) v(xcolumn_0.out_rep)
 
 * Column levels, just before the transfer (cycle 262) and before the signal
 * ramp (cycle 302)

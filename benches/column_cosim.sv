@@ -4,11 +4,14 @@
 `timescale 1ns/1ps
 
 // ngspice runs one Icarus simulation a process, so the benches' columns share
-// this one instance. One input and one output vector fix the port order that
-// d_cosim sees.
+// this one instance. d_cosim takes the ports in their declared order, each
+// port's most significant bit first, and passes at most 32 bits a port.
 module column_cosim (
     input  logic [14:0] din,
-    output logic [40:0] dout
+    output logic [4:0]  row,
+    output logic [11:0] column_0,
+    output logic [11:0] column_1,
+    output logic [11:0] column_2
 );
 
     localparam int Columns = 3;
@@ -27,7 +30,7 @@ module column_cosim (
     logic [9:0] code [Columns];
 
     assign {clk, rst_n, start} = din[14:12];
-    assign dout[40:36] = {pd, sample, az, skew, tx};
+    assign row = {pd, sample, az, skew, tx};
 
     row_timer timer (
         .clk, .rst_n, .start, .pd, .sample, .az, .skew, .tx, .conv, .lap,
@@ -37,7 +40,6 @@ module column_cosim (
     // Column k takes din bits {tm, cmp_main, cmp_rep} from the top down
     for (genvar k = 0; k < Columns; k++) begin : columns
         assign {tm[k], cmp_main[k], cmp_rep[k]} = din[11 - 4 * k -: 4];
-        assign dout[35 - 12 * k -: 12] = {gate_main[k], gate_rep[k], code[k]};
 
         column_ctrl control (
             .clk, .rst_n, .tm(tm[k]), .lap, .msb_phase, .lsb_phase, .conv,
@@ -45,5 +47,9 @@ module column_cosim (
             .gate_main(gate_main[k]), .gate_rep(gate_rep[k]), .code(code[k])
         );
     end
+
+    assign column_0 = {gate_main[0], gate_rep[0], code[0]};
+    assign column_1 = {gate_main[1], gate_rep[1], code[1]};
+    assign column_2 = {gate_main[2], gate_rep[2], code[2]};
 
 endmodule

@@ -92,4 +92,11 @@ acode [d_c0_9 d_c0_8 d_c0_7 d_c0_6 d_c0_5 d_c0_4 d_c0_3 d_c0_2 d_c0_1 d_c0_0
 * full vdd. It is released at cycle 40, before auto-zero samples the column.
 Vrstg  pixel_reset 0 pwl(0 3.0 {t_edge + 40*t_clock} 3.0 {t_edge + 40*t_clock + 2n} 0)
 Vsel   pixel_select 0 {vdd}
-Rtx    tx_logic pixel_tx 1k
+
+* The photodiodes are emptied by a transfer pulse over cycles 5 to 20, while
+* the reset gate is still high, because the operating point leaves them at
+* an undefined level. Photo charge is collected from 0.6 us.
+Vempty tx_empty 0 pwl(0 0 {t_edge + 5*t_clock} 0 {t_edge + 5*t_clock + 1n} {vddd}
++ {t_edge + 20*t_clock} {vddd} {t_edge + 20*t_clock + 1n} 0)
+Btx    tx_drive 0 V = max(v(tx_logic), v(tx_empty))
+Rtx    tx_drive pixel_tx 1k

@@ -67,6 +67,7 @@ module column_ctrl (
     logic        stop_now;
     logic [11:0] difference;
     logic [9:0]  conversion_code;
+    logic        below, above;
     logic [10:0] window_full;
     logic [6:0]  window;
 
@@ -85,14 +86,9 @@ module column_ctrl (
 
     // Code and window
     assign difference = {1'b0, lap_count, msb_count, lsb_count} - {5'b0, reset_count};
-    always_comb begin
-        if (difference[11])
-            conversion_code = 10'd0;
-        else if (difference[10])
-            conversion_code = 10'd1023;
-        else
-            conversion_code = difference[9:0];
-    end
+    assign below = difference[11];
+    assign above = difference[10];
+    assign conversion_code = below ? 10'd0 : (above ? 10'd1023 : difference[9:0]);
 
     assign window_full = {lap_count, msb_count, lsb_count} - rep_position;
     assign window = (!rep_seen || window_full > 11'd127) ? 7'd127 : window_full[6:0];

@@ -1,0 +1,121 @@
+window: replica flip ahead of the main flip, gated signal conversion
+* ---------------------------------------------------------------------------
+* window.spice   prediction window of one column, in clocks
+* ---------------------------------------------------------------------------
+.include benches/pixel.spice
+.include analog/column.spice
+.option gmin=1e-15
+
+* Edge of cycle n at t_edge + n*t_clock, as row_timer counts them
+.param t_edge    = 50.25n
+.param t_clock   = 20n
+.param t_fall    = 0.2n
+.param ramp_base = 1.0
+.param ramp_top  = {ramp_base + 0.032}
+.param ramp_from = {t_edge + 125*t_clock}
+.param charge    = 0.37f
+
+* ---------------------------------------------------------------------------
+* Supplies and 50 MHz clock
+* ---------------------------------------------------------------------------
+Vdd    vdd   0 {vdd}
+Vddd   vddd  0 {vddd}
+
+Vclk   clk_source 0 pulse(0 {vddd} 10n 0.5n 0.5n 9.5n 20n)
+Rclk   clk_source clk 200
+Cclk   clk   0 20f
+
+* ---------------------------------------------------------------------------
+* Row controls
+* ---------------------------------------------------------------------------
+* The reset conversion is left out. Power-up, tail sampling, auto-zero and
+* skew follow row_timer, then the transfer runs at once and the signal ramp
+* starts at cycle 125.
+Vpd    pd     0 pwl(0 {vddd} {t_edge} {vddd} {t_edge + t_fall} 0)
+Vsmp   sample 0 pwl(0 0 {t_edge} 0 {t_edge + t_fall} {vddd}
++ {t_edge + 45*t_clock} {vddd} {t_edge + 45*t_clock + t_fall} 0)
+Vaz    az     0 pwl(0 0 {t_edge + 50*t_clock} 0 {t_edge + 50*t_clock + t_fall} {vddd}
++ {t_edge + 100*t_clock} {vddd} {t_edge + 100*t_clock + t_fall} 0)
+Vskew  skew   0 pwl(0 0 {t_edge + 100*t_clock} 0 {t_edge + 100*t_clock + t_fall} {vddd})
+Vgr    gate_rep 0 0
+
+* ---------------------------------------------------------------------------
+* Ramp generator, 0.5 mV per clock
+* ---------------------------------------------------------------------------
+Vramp  ramp_source 0 pwl(
++ 0                             {ramp_base}
++ {t_edge + 100*t_clock}        {ramp_base}
++ {t_edge + 100*t_clock + 40n}  {ramp_top}
++ {ramp_from}                   {ramp_top}
++ {ramp_from + 1152*t_clock}    {ramp_top - 0.576} )
+Rramp  ramp_source ramp 2k
+Cramp  ramp  0 200f
+
+* ---------------------------------------------------------------------------
+* Pixel and its row controls
+* ---------------------------------------------------------------------------
+* Empty pulse over cycles 5 to 20 under the boosted reset gate, transfer
+* over cycles 101 to 116. The column has settled by the ramp start.
+Vrstg  pixel_reset 0 pwl(0 3.0 {t_edge + 40*t_clock} 3.0 {t_edge + 40*t_clock + 2n} 0)
+Vsel   pixel_select 0 {vdd}
+Vtx    tx_drive 0 pwl(0 0
++ {t_edge + 5*t_clock}   0 {t_edge + 5*t_clock + 1n}   {vddd}
++ {t_edge + 20*t_clock}  {vddd} {t_edge + 20*t_clock + 1n}  0
++ {t_edge + 101*t_clock} 0 {t_edge + 101*t_clock + 1n} {vddd}
++ {t_edge + 116*t_clock} {vddd} {t_edge + 116*t_clock + 1n} 0)
+Rtx    tx_drive pixel_tx 1k
+
+Xpixel vdd 0 col pixel_reset pixel_tx pixel_select pixel charge={charge} t_expose=0.6u
+
+* ---------------------------------------------------------------------------
+* Column under test
+* ---------------------------------------------------------------------------
+Xcolumn vdd 0 vddd col ramp pd sample az skew gate_main gate_rep cmp_main cmp_rep column
+
+* ---------------------------------------------------------------------------
+* Main tail gating
+* ---------------------------------------------------------------------------
+* Two flip-flops synchronise cmp_rep, and a third drops gate_main on the
+* next edge, as in column_ctrl. The gate is raised at the ramp start and
+* stays down once the replica has been seen.
+Venable enable_source 0 pwl(0 0 {ramp_from - 0.5*t_clock} 0 {ramp_from - 0.5*t_clock + t_fall} {vddd})
+
+abridge [clk cmp_rep enable_source] [d_clk d_rep d_enable] to_logic
+.model to_logic adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
+
+async1  d_rep   d_clk null null d_sync1  null sync_high
+async2  d_sync1 d_clk null null d_sync2  null sync_high
+atrip   [d_enable ~d_sync2] d_trip and_gate
+aseen   [d_seen d_trip] d_seen_next or_gate
+aseenff d_seen_next d_clk null null d_seen null sync_low
+agate   [d_enable ~d_trip ~d_seen] d_gate_next and_gate
+agateff d_gate_next d_clk null null d_gate null sync_low
+.model sync_high d_dff clk_delay=50p set_delay=50p reset_delay=50p ic=1
+.model sync_low  d_dff clk_delay=50p set_delay=50p reset_delay=50p ic=0
+.model and_gate  d_and rise_delay=10p fall_delay=10p
+.model or_gate   d_or  rise_delay=10p fall_delay=10p
+
+agateout [d_gate] [gate_main] from_logic
+.model from_logic dac_bridge out_low=0 out_high={vddd} t_rise=200p t_fall=200p
+
+.control
+set num_threads=1
+save col ramp cmp_main cmp_rep gate_main vddd
+tran 2n 11u
+wrdata window_waves.txt v(col) v(ramp) v(cmp_main) v(cmp_rep) v(gate_main)
+
+let half = v(vddd)[0] / 2
+meas tran reset_level  find v(col) at=2.0u
+meas tran signal_level find v(col) at=2.5u
+meas tran t_rep  when v(cmp_rep)=$&half fall=1 td=2.55u
+let t_after = t_rep + 200n
+meas tran t_main when v(cmp_main)=$&half fall=1 td=$&t_after
+
+let step_mv = (reset_level - signal_level) * 1000
+let window  = (t_main - t_rep) / 20n
+let main_cycle = (t_main - 50.25n) / 20n
+echo "column_step_mv = $&step_mv"
+echo "main_flip_cycle = $&main_cycle"
+echo "window_clocks = $&window"
+.endc
+.end
