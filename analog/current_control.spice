@@ -7,187 +7,225 @@
 * ---------------------------------------------------------------------------
 * Control logic
 * ---------------------------------------------------------------------------
+* Every logic device is 1 um long to hold its ff_hot leakage down.
+
 * power-down inverter
-XLPDP pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42  ; long channel for ff_hot leakage
+XLPDP pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XLPDN pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * sample buffer
-XLSP1 smpb sample vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42  ; long channel for ff_hot leakage
+XLSP1 smpb sample vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XLSN1 smpb sample vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XLSP2 smp  smpb   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XLSN2 smp  smpb   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
-* main channel enable, en_main = nor(gate_main, pd)
-XLMP1 enm_s gate_main vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42  ; long channel for ff_hot leakage
+* delayed sample for the diode switch
+* The diode current is cut two gate delays after the sample switches open,
+* so a held gate never sees the diode node rise.
+XLSP3 smpdb smp   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XLSN3 smpdb smp   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XLSP4 smpd  smpdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XLSN4 smpd  smpdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* main channel enable, enm = nor(gate_main, pd)
+XLMP1 enm_s gate_main vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XLMP2 enm   pd        enm_s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XLMN1 enm   gate_main vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XLMN2 enm   pd        vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XLMP3 enmb  enm       vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XLMN3 enmb  enm       vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
-* replica channel enable, en_rep = nor(gate_rep, pd)
-XLRP1 enr_s gate_rep  vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42  ; long channel for ff_hot leakage
-XLRP2 enr   pd        enr_s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XLRN1 enr   gate_rep  vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XLRN2 enr   pd        vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XLRP3 enrb  enr       vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XLRN3 enrb  enr       vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* replica channel enable, enr = nor(gate_rep, pd)
+XLRP1 enr_s gate_rep vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XLRP2 enr   pd       enr_s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XLRN1 enr   gate_rep vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XLRN2 enr   pd       vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XLRP3 enrb  enr      vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XLRN3 enrb  enr      vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * ---------------------------------------------------------------------------
 * Constant-gm reference, PMOS pair at 32:1 density
 * ---------------------------------------------------------------------------
-* The resistor holds the VSG difference of the pair at 32:1 density, and a
-* matched copy of the resistor to ground carries the same current, so Vd
-* equals that difference (0.18 V at tt with this kit's slope factor).
-XRP1  pg  pg  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58  ; unit, 0.25 uA
-XRP2  nd  pg  rs  rs  sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 as=18.56 ad=18.56 ps=132.64 pd=132.64  ; 32x unit width
-XRN1  nd  nd  vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; unit sink
-XRN2  pg  nd  vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; unit sink
+* The resistor holds the VSG difference of the pair at 32:1 density, 0.18 V
+* at tt with this kit's slope factor.
+XRP1 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=2  l=0.5      as=0.58  ad=0.58  ps=4.58   pd=4.58    ; unit, 0.25 uA
+XRP2 nd pg rs  rs  sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 as=18.56 ad=18.56 ps=132.64 pd=132.64  ; 32 units wide
+XRN1 nd nd vss vss sky130_fd_pr__nfet_01v8 w=1  l=2        as=0.29  ad=0.29  ps=2.58   pd=2.58    ; unit sink
+XRN2 pg nd vss vss sky130_fd_pr__nfet_01v8 w=1  l=2        as=0.29  ad=0.29  ps=2.58   pd=2.58    ; unit sink
 
-* reference resistor, the first five segments shorted for the wake boost
-XRR1  vdd rb1 vss sky130_fd_pr__res_high_po w=0.35 l=80  ; 8 x 80 um, 0.18 V at 0.25 uA
-XRR2  rb1 rb2 vss sky130_fd_pr__res_high_po w=0.35 l=80
-XRR3  rb2 rb3 vss sky130_fd_pr__res_high_po w=0.35 l=80
-XRR4  rb3 rb4 vss sky130_fd_pr__res_high_po w=0.35 l=80
-XRR5  rb4 rb5 vss sky130_fd_pr__res_high_po w=0.35 l=80
-XRR6  rb5 rb6 vss sky130_fd_pr__res_high_po w=0.35 l=80
-XRR7  rb6 rb7 vss sky130_fd_pr__res_high_po w=0.35 l=80
-XRR8  rb7 rs  vss sky130_fd_pr__res_high_po w=0.35 l=80
-Cwrs  rs  vss 5f
+* reference resistor, 8 x 80 um, five segments shorted in the boost
+XRR1 vdd rb1 vss sky130_fd_pr__res_high_po w=0.35 l=80
+XRR2 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.35 l=80
+XRR3 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.35 l=80
+XRR4 rb3 rb4 vss sky130_fd_pr__res_high_po w=0.35 l=80
+XRR5 rb4 rb5 vss sky130_fd_pr__res_high_po w=0.35 l=80
+XRR6 rb5 rb6 vss sky130_fd_pr__res_high_po w=0.35 l=80
+XRR7 rb6 rb7 vss sky130_fd_pr__res_high_po w=0.35 l=80
+XRR8 rb7 rs  vss sky130_fd_pr__res_high_po w=0.35 l=80
+Cwrs rs  vss     5f
 
 * power-down clamps
-XRPD1 pg  pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XRPD2 nd  pd  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-Cwpg  pg  vss 5f
-Cwnd  nd  vss 5f
+XRPD1 pg pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XRPD2 nd pd  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+Cwpg  pg vss         5f
+Cwnd  nd vss         5f
 
 * ---------------------------------------------------------------------------
 * Start-up and wake boost
 * ---------------------------------------------------------------------------
-* Timer node tmr is set high in power-down and at supply start (its cap goes
-* to vdd), and is discharged by a copy of the reference current once the
-* reference runs. While it is high the kick device feeds nd and the reference
-* resistor is shorted down to a third (wake boost). The kick drain is pdb, so
-* the kick draws nothing in power-down.
-XST1  tmr nd  vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; unit copy discharges the timer
-XST2  tmr pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XCT   tmr vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10  ; 200 fF, about 0.25 us of boost
-XST3  boostb tmr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XST4  boostb tmr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XST5  pdb tmr nd  vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42  ; long, kick limited to about 1 uA
-XST6  vdd boostb rb5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; shorts 5 of 8 segments, 2.7x current
-XST7  pg  tmr pd  vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42  ; long, kick limited to about 1 uA
+* The timer node tmr is held high in power-down and at supply start (its cap
+* goes to vdd), and a copy of the reference current discharges it once the
+* reference runs. While it is high, the kick devices feed nd and pull pg, and
+* the reference resistor is shorted down to three segments. The kick drain is
+* pdb, so the kick draws nothing in power-down.
+XST1 tmr    nd     vss vss sky130_fd_pr__nfet_01v8    w=1    l=2   as=0.29 ad=0.29 ps=2.58 pd=2.58  ; unit copy discharges the timer
+XST2 tmr    pdb    vdd vdd sky130_fd_pr__pfet_01v8    w=0.42 l=1   as=0.12 ad=0.12 ps=1.42 pd=1.42
+XCT  tmr    vdd            sky130_fd_pr__cap_mim_m3_1 w=10   l=10                                   ; 200 fF, 0.3 to 0.45 us of boost
+XST3 boostb tmr    vdd vdd sky130_fd_pr__pfet_01v8    w=0.42 l=1   as=0.12 ad=0.12 ps=1.42 pd=1.42
+XST4 boostb tmr    vss vss sky130_fd_pr__nfet_01v8    w=0.42 l=1   as=0.12 ad=0.12 ps=1.42 pd=1.42
+XST5 pdb    tmr    nd  vss sky130_fd_pr__nfet_01v8    w=0.42 l=4   as=0.12 ad=0.12 ps=1.42 pd=1.42  ; long, kick near 1 uA
+XST6 vdd    boostb rb5 vdd sky130_fd_pr__pfet_01v8    w=1    l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; 2.7x current while shorted
+XST7 pg     tmr    pd  vss sky130_fd_pr__nfet_01v8    w=0.42 l=4   as=0.12 ad=0.12 ps=1.42 pd=1.42  ; long, kick near 1 uA
+
+* timer snap
+* Once tmr falls through the inverter threshold it is pulled to ground, so
+* the kick devices stop at once and the timer sink leaves saturation early in
+* the wake. A slow tail on tmr kept the kicks in subthreshold and stepped nd
+* while the tails were still being sampled. The snap is off in power-down.
+XST8 tmr boostb tsn vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XST9 tsn pdb    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * ---------------------------------------------------------------------------
 * Drop voltage Vd for the C_B bottom plates
 * ---------------------------------------------------------------------------
-XVP   vd  pg  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58  ; unit copy
-XVR1  vd  vr1 vss sky130_fd_pr__res_high_po w=0.35 l=80  ; matched to the reference resistor
-XVR2  vr1 vr2 vss sky130_fd_pr__res_high_po w=0.35 l=80
-XVR3  vr2 vr3 vss sky130_fd_pr__res_high_po w=0.35 l=80
-XVR4  vr3 vr4 vss sky130_fd_pr__res_high_po w=0.35 l=80
-XVR5  vr4 vr5 vss sky130_fd_pr__res_high_po w=0.35 l=80
-XVR6  vr5 vr6 vss sky130_fd_pr__res_high_po w=0.35 l=80
-XVR7  vr6 vr7 vss sky130_fd_pr__res_high_po w=0.35 l=80
-XVR8  vr7 vss vss sky130_fd_pr__res_high_po w=0.35 l=80
-XCVD  vd  vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  ; 200 fF, holds Vd while a plate lifts
+* A unit copy of the reference current in 11 segments of the reference
+* resistor gives 11/8 of the pair's VSG difference, about 0.25 V at tt. Less
+* than that leaves a tail in moderate inversion at 8% when gated.
+XVP   vd   pg   vdd vdd sky130_fd_pr__pfet_01v8    w=2    l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58  ; unit copy
+XVR1  vd   vr1  vss     sky130_fd_pr__res_high_po  w=0.35 l=80
+XVR2  vr1  vr2  vss     sky130_fd_pr__res_high_po  w=0.35 l=80
+XVR3  vr2  vr3  vss     sky130_fd_pr__res_high_po  w=0.35 l=80
+XVR4  vr3  vr4  vss     sky130_fd_pr__res_high_po  w=0.35 l=80
+XVR5  vr4  vr5  vss     sky130_fd_pr__res_high_po  w=0.35 l=80
+XVR6  vr5  vr6  vss     sky130_fd_pr__res_high_po  w=0.35 l=80
+XVR7  vr6  vr7  vss     sky130_fd_pr__res_high_po  w=0.35 l=80
+XVR8  vr7  vr8  vss     sky130_fd_pr__res_high_po  w=0.35 l=80
+XVR9  vr8  vr9  vss     sky130_fd_pr__res_high_po  w=0.35 l=80
+XVR10 vr9  vr10 vss     sky130_fd_pr__res_high_po  w=0.35 l=80
+XVR11 vr10 vss  vss     sky130_fd_pr__res_high_po  w=0.35 l=80
+XCVD  vd   vss          sky130_fd_pr__cap_mim_m3_1 w=20   l=20                                   ; 800 fF, dips 4% as a plate lifts
+
+* Vd is clamped in power-down, where the plates sit on it. Left to decay
+* through the resistor, it drew 100 nA from vdd through C_B for microseconds.
+XVPD vd pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * ---------------------------------------------------------------------------
 * Column load bias, vbn and vbc
 * ---------------------------------------------------------------------------
-XBS1  vbc pg  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58  ; 4 units, 1 uA
-XBS2  vbc pg  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XBS3  vbc pg  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XBS4  vbc pg  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XBC1  vbc bc1 vss sky130_fd_pr__res_high_po w=0.35 l=60  ; 4 x 60 um, 0.25 V above vbn
-XBC2  bc1 bc2 vss sky130_fd_pr__res_high_po w=0.35 l=60
-XBC3  bc2 bc3 vss sky130_fd_pr__res_high_po w=0.35 l=60
-XBC4  bc3 vbn vss sky130_fd_pr__res_high_po w=0.35 l=60
-XBN   vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; contract sink diode, 1 uA
-XBPD1 vbc pd  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XBPD2 vbn pd  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-Cwvbn vbn vss 10f
-Cwvbc vbc vss 10f
+XBS1  vbc pg  vdd vdd sky130_fd_pr__pfet_01v8   w=2    l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58  ; 4 units, 1 uA
+XBS2  vbc pg  vdd vdd sky130_fd_pr__pfet_01v8   w=2    l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XBS3  vbc pg  vdd vdd sky130_fd_pr__pfet_01v8   w=2    l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XBS4  vbc pg  vdd vdd sky130_fd_pr__pfet_01v8   w=2    l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XBC1  vbc bc1 vss     sky130_fd_pr__res_high_po w=0.35 l=60                                   ; 4 x 60 um, 0.25 V above vbn
+XBC2  bc1 bc2 vss     sky130_fd_pr__res_high_po w=0.35 l=60
+XBC3  bc2 bc3 vss     sky130_fd_pr__res_high_po w=0.35 l=60
+XBC4  bc3 vbn vss     sky130_fd_pr__res_high_po w=0.35 l=60
+XBN   vbn vbn vss vss sky130_fd_pr__nfet_01v8   w=1    l=4   as=0.29 ad=0.29 ps=2.58 pd=2.58  ; load finger, 1 uA
+XBPD1 vbc pd  vss vss sky130_fd_pr__nfet_01v8   w=0.42 l=1   as=0.12 ad=0.12 ps=1.42 pd=1.42
+XBPD2 vbn pd  vss vss sky130_fd_pr__nfet_01v8   w=0.42 l=1   as=0.12 ad=0.12 ps=1.42 pd=1.42
+Cwvbn vbn vss         10f
+Cwvbc vbc vss         10f
 
 * ---------------------------------------------------------------------------
 * Second-stage load bias, vbp_main and vbp_rep
 * ---------------------------------------------------------------------------
-XPD   bp  bp  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58  ; contract load diode, 1 uA
-XPS1  bp  nd  vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; 4 units, 1 uA
-XPS2  bp  nd  vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XPS3  bp  nd  vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XPS4  bp  nd  vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XCBP  bp  vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10  ; 200 fF, absorbs line switching
-XPPD  bp  pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XPD  bp bp  vdd vdd sky130_fd_pr__pfet_01v8    w=2    l=2  as=0.58 ad=0.58 ps=4.58 pd=4.58  ; load device, 1 uA
+XPS1 bp nd  vss vss sky130_fd_pr__nfet_01v8    w=1    l=2  as=0.29 ad=0.29 ps=2.58 pd=2.58  ; 4 units, 1 uA
+XPS2 bp nd  vss vss sky130_fd_pr__nfet_01v8    w=1    l=2  as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPS3 bp nd  vss vss sky130_fd_pr__nfet_01v8    w=1    l=2  as=0.29 ad=0.29 ps=2.58 pd=2.58
+XPS4 bp nd  vss vss sky130_fd_pr__nfet_01v8    w=1    l=2  as=0.29 ad=0.29 ps=2.58 pd=2.58
+XCBP bp vdd         sky130_fd_pr__cap_mim_m3_1 w=10   l=10                                  ; 200 fF, absorbs line switching
+XPPD bp pdb vdd vdd sky130_fd_pr__pfet_01v8    w=0.42 l=1  as=0.12 ad=0.12 ps=1.42 pd=1.42
 
-XPMN  bp enm  vbp_main vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42  ; gate lines only
-XPMP  bp enmb vbp_main vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XPMU  vbp_main enm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XPRN  bp enr  vbp_rep  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42  ; gate lines only
-XPRP  bp enrb vbp_rep  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XPRU  vbp_rep enr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-Cwbpm vbp_main vss 10f
-Cwbpr vbp_rep  vss 10f
+* line switches, gate charge only
+XPMN  bp       enm  vbp_main vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XPMP  bp       enmb vbp_main vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XPMU  vbp_main enm  vdd      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XPRN  bp       enr  vbp_rep  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XPRP  bp       enrb vbp_rep  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XPRU  vbp_rep  enr  vdd      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+Cwbpm vbp_main vss               10f
+Cwbpr vbp_rep  vss               10f
 
 * ---------------------------------------------------------------------------
 * Tail sampling and gating
 * ---------------------------------------------------------------------------
+* sampling mirror bias
+* The sampling mirror has its own diode. Its drain collapses when sampling
+* ends, and the channel charge it returns stepped nd by 10 mV and every bias
+* line by up to 20% for 0.3 us when it hung on nd.
+XTB   nds pg  vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58  ; unit copy, 0.25 uA
+XTN   nds nds vss vss sky130_fd_pr__nfet_01v8 w=1    l=2   as=0.29 ad=0.29 ps=2.58 pd=2.58  ; unit diode
+XTNPD nds pd  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1   as=0.12 ad=0.12 ps=1.42 pd=1.42
+Cwnds nds vss         5f
+
 * tail diode, powered only while sampling
-XTD   td  td  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58  ; contract tail diode, 1 uA
-XTS1  tds nd  vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; 4 units, 1 uA
-XTS2  tds nd  vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XTS3  tds nd  vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XTS4  tds nd  vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XTSW  td  smp tds vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; cuts the diode current outside sampling
-XTPD  td  pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XTD  td  td   vdd vdd sky130_fd_pr__pfet_01v8 w=4    l=2    as=1.16 ad=1.16 ps=8.58 pd=8.58  ; tail device, 1 uA
+XTS1 tds nds  vss vss sky130_fd_pr__nfet_01v8 w=1    l=2    as=0.29 ad=0.29 ps=2.58 pd=2.58  ; 4 units, 1 uA
+XTS2 tds nds  vss vss sky130_fd_pr__nfet_01v8 w=1    l=2    as=0.29 ad=0.29 ps=2.58 pd=2.58
+XTS3 tds nds  vss vss sky130_fd_pr__nfet_01v8 w=1    l=2    as=0.29 ad=0.29 ps=2.58 pd=2.58
+XTS4 tds nds  vss vss sky130_fd_pr__nfet_01v8 w=1    l=2    as=0.29 ad=0.29 ps=2.58 pd=2.58
+XTSW td  smpd tds vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XTPD td  pdb  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1    as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * main tail gate, sample switch, C_B and plate driver
-XSMN  td smp  vtail_main vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42  ; long channel, hold leakage
-XSMP  td smpb vtail_main vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XSMU  vtail_main pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XCBM  vtail_main plm sky130_fd_pr__cap_mim_m3_1 w=12 l=12  ; 288 fF, about 4x tail gate plus wiring
-XPLMG plm enm  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; short channel, plate back in a few ns
-XPLMD plm enmb vd  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-Cwvtm vtail_main vss 10f
+XSMN  td         smp  vtail_main vss sky130_fd_pr__nfet_01v8    w=0.42 l=1    as=0.12 ad=0.12 ps=1.42 pd=1.42  ; long, hold leakage
+XSMP  td         smpb vtail_main vdd sky130_fd_pr__pfet_01v8    w=0.42 l=1    as=0.12 ad=0.12 ps=1.42 pd=1.42
+XSMU  vtail_main pdb  vdd        vdd sky130_fd_pr__pfet_01v8    w=0.42 l=1    as=0.12 ad=0.12 ps=1.42 pd=1.42
+XCBM  vtail_main plm                 sky130_fd_pr__cap_mim_m3_1 w=12   l=12                                    ; 288 fF, 4x tail gate plus wiring
+XPLMG plm        enm  vss        vss sky130_fd_pr__nfet_01v8    w=1    l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; plate back in a few ns
+XPLMD plm        enmb vd         vss sky130_fd_pr__nfet_01v8    w=1    l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Cwvtm vtail_main vss                 10f
 
 * replica tail gate, sample switch, C_B and plate driver
-XSRN  td smp  vtail_rep vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42  ; long channel, hold leakage
-XSRP  td smpb vtail_rep vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XSRU  vtail_rep pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XCBR  vtail_rep plr sky130_fd_pr__cap_mim_m3_1 w=12 l=12  ; 288 fF, about 4x tail gate plus wiring
-XPLRG plr enr  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; short channel, plate back in a few ns
-XPLRD plr enrb vd  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-Cwvtr vtail_rep vss 10f
+XSRN  td        smp  vtail_rep vss sky130_fd_pr__nfet_01v8    w=0.42 l=1    as=0.12 ad=0.12 ps=1.42 pd=1.42  ; long, hold leakage
+XSRP  td        smpb vtail_rep vdd sky130_fd_pr__pfet_01v8    w=0.42 l=1    as=0.12 ad=0.12 ps=1.42 pd=1.42
+XSRU  vtail_rep pdb  vdd       vdd sky130_fd_pr__pfet_01v8    w=0.42 l=1    as=0.12 ad=0.12 ps=1.42 pd=1.42
+XCBR  vtail_rep plr                sky130_fd_pr__cap_mim_m3_1 w=12   l=12                                    ; 288 fF, 4x tail gate plus wiring
+XPLRG plr       enr  vss       vss sky130_fd_pr__nfet_01v8    w=1    l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; plate back in a few ns
+XPLRD plr       enrb vd        vss sky130_fd_pr__nfet_01v8    w=1    l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Cwvtr vtail_rep vss                10f
 
 * ---------------------------------------------------------------------------
 * vx rail, replica stack and flipped-voltage follower
 * ---------------------------------------------------------------------------
-* tail headroom drop, 0.2 V at 0.5 uA
-XXR1  vdd xr1 vss sky130_fd_pr__res_high_po w=0.35 l=80  ; 5 x 80 um, 0.2 V at 0.5 uA
-XXR2  xr1 xr2 vss sky130_fd_pr__res_high_po w=0.35 l=80
-XXR3  xr2 xr3 vss sky130_fd_pr__res_high_po w=0.35 l=80
-XXR4  xr3 xr4 vss sky130_fd_pr__res_high_po w=0.35 l=80
-XXR5  xr4 xa  vss sky130_fd_pr__res_high_po w=0.35 l=80
+* tail headroom drop, 5 x 80 um, 0.2 V at 0.5 uA
+XXR1 vdd xr1 vss sky130_fd_pr__res_high_po w=0.35 l=80
+XXR2 xr1 xr2 vss sky130_fd_pr__res_high_po w=0.35 l=80
+XXR3 xr2 xr3 vss sky130_fd_pr__res_high_po w=0.35 l=80
+XXR4 xr3 xr4 vss sky130_fd_pr__res_high_po w=0.35 l=80
+XXR5 xr4 xa  vss sky130_fd_pr__res_high_po w=0.35 l=80
 
 * one side of the pair in auto-zero, body on its source
-XXP   xg  xg  xa  xa  sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=30 as=43.5 ad=43.5 ps=317.4 pd=317.4  ; contract pair side, 0.5 uA
-XXS1  xg  nd  vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; 2 units, 0.5 uA
-XXS2  xg  nd  vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XXPD  xg  pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-Cwxg  xg  vss 5f
+XXP  xg xg  xa  xa  sky130_fd_pr__pfet_01v8 w=150  l=0.5 nf=30 as=43.5 ad=43.5 ps=317.4 pd=317.4  ; pair side, 0.5 uA
+XXS1 xg nd  vss vss sky130_fd_pr__nfet_01v8 w=1    l=2         as=0.29 ad=0.29 ps=2.58  pd=2.58   ; 2 units, 0.5 uA
+XXS2 xg nd  vss vss sky130_fd_pr__nfet_01v8 w=1    l=2         as=0.29 ad=0.29 ps=2.58  pd=2.58
+XXPD xg pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1         as=0.12 ad=0.12 ps=1.42  pd=1.42
+Cwxg xg vss         5f
 
 * follower input, a mirror copy at 0.5 uA
-XF1   fd  xg  vx  vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 as=2.9 ad=2.9 ps=21.16 pd=21.16  ; contract mirror device at 0.5 uA
-XFB1  fd  pg  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58  ; 2 units, 0.5 uA
-XFB2  fd  pg  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XCFD  fd  vx  sky130_fd_pr__cap_mim_m3_1 w=16 l=16  ; 512 fF, 76 deg or more
-XFPD  fd  pd  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XF1  fd xg vx  vss sky130_fd_pr__nfet_01v8    w=10   l=1   nf=2 as=2.9  ad=2.9  ps=21.16 pd=21.16  ; mirror device
+XFB1 fd pg vdd vdd sky130_fd_pr__pfet_01v8    w=2    l=0.5      as=0.58 ad=0.58 ps=4.58  pd=4.58   ; 2 units, 0.5 uA
+XFB2 fd pg vdd vdd sky130_fd_pr__pfet_01v8    w=2    l=0.5      as=0.58 ad=0.58 ps=4.58  pd=4.58
+XCFD fd vx         sky130_fd_pr__cap_mim_m3_1 w=16   l=16                                          ; 512 fF, 70 deg or more
+XFPD fd pd vss vss sky130_fd_pr__nfet_01v8    w=0.42 l=1        as=0.12 ad=0.12 ps=1.42  pd=1.42
 
 * shunt sink, gate straight from fd
 * The Miller cap from fd to vx makes the sink answer a load step at once and
-* sets the loop's dominant pole.
-XSK   vx  fd  vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; W/L 1/3, saturated at ff_hot and strong in triode at ss_cold
-XXPDV vx  pd  vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-Cwvx  vx  vss 20f
+* sets the loop's dominant pole. W/L 1/3 keeps fd above vx at ff_hot, and
+* leaves the sink in triode at ss_cold.
+XSK   vx fd  vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XXPDV vx pd  vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Cwvx  vx vss         20f
 
 .ends current_control

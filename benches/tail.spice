@@ -15,8 +15,8 @@ tail: main tail current 100 ns after ungating, from its final value
 * ---------------------------------------------------------------------------
 * Supplies
 * ---------------------------------------------------------------------------
-* The main preamp has its own supply pin through Vtail, which carries only
-* the tail's source current.
+* The main preamp has its own supply pin through Vtail. Outside sampling, when
+* its gate precharge is off, that pin carries only the tail's source current.
 Vdd    vdd      0        {vdd}
 Vtail  vdd      vdd_main 0
 
@@ -45,9 +45,10 @@ Rgm     gm_s     gate_main 500
 * ---------------------------------------------------------------------------
 * Ramp and column line
 * ---------------------------------------------------------------------------
-* The ramp steps 32 mV above the auto-zero level at cycle 100, so the main
-* preamp sees about the 35 mV overdrive it has at a replica flip.
-Vramp  ramp_s 0 pwl(0 1.0 {t_edge + 100*t_clock} 1.0 {t_edge + 100*t_clock + 40n} 1.032)
+* The ramp steps 20 mV above the auto-zero level at cycle 100, which leaves
+* the main preamp high and the replica tripped, as just after a replica flip.
+* At the 32 mV ramp top the replica sits on its threshold and chatters.
+Vramp  ramp_s 0 pwl(0 1.0 {t_edge + 100*t_clock} 1.0 {t_edge + 100*t_clock + 40n} 1.020)
 Rramp  ramp_s ramp 2k
 Cramp  ramp   0    200f
 
@@ -63,8 +64,8 @@ Xbias  vdd 0 pd sample gate_main gate_rep vtail_main vtail_rep
 +      vbp_main vbp_rep vbn vbc vx current_control
 Xload  col vbn vbc 0 col_load
 
-Xmain  vdd_main 0 vx ramp col vtail_main az 0    out_main preamp
-Xrep   vdd      0 vx ramp col vtail_rep  az skew out_rep  preamp
+Xmain  vdd_main 0 vx ramp col vtail_main az sample 0    out_main preamp
+Xrep   vdd      0 vx ramp col vtail_rep  az sample skew out_rep  preamp
 Xsmain vdd 0 vx out_main vbp_main pd cmp_main second_stage
 Xsrep  vdd 0 vx out_rep  vbp_rep  pd cmp_rep  second_stage
 
@@ -80,15 +81,18 @@ Ccr    cmp_rep  0 5f
 * ---------------------------------------------------------------------------
 .control
 set num_threads=1
+
+* Gear, because trapezoidal ringing after the plate edge reads as tail current
+option method=gear
 save i(vtail) v(vx)
-tran 0.5n 5.3u
+tran 1n 5.3u
 
 * cycle 160 edge, as t_ungate above
 let t_ungate = 3.25025e-6
 let t_early  = t_ungate + 100e-9
 let t_late   = t_ungate + 1.9e-6
 let t_end    = t_ungate + 2e-6
-let tail = -i(vtail)
+let tail = i(vtail)
 meas tran tail_early find tail at=$&t_early
 meas tran tail_final avg tail from=$&t_late to=$&t_end
 meas tran tail_on    avg tail from=2.1u to=2.24u

@@ -9,21 +9,19 @@ window: replica flip ahead of the main flip, gated signal conversion
 * Edge of cycle n at t_edge + n*t_clock, as row_timer counts them
 .param t_edge    = 50.25n
 .param t_clock   = 20n
-.param t_fall    = 0.2n
+.param t_slew    = 0.2n
 .param ramp_base = 1.0
 .param ramp_top  = {ramp_base + 0.032}
 .param ramp_from = {t_edge + 125*t_clock}
-.param charge    = 0.37f
+
+* Photo charge for a column step near 80 mV
+.param charge    = 0.44f
 
 * ---------------------------------------------------------------------------
-* Supplies and 50 MHz clock
+* Supplies
 * ---------------------------------------------------------------------------
 Vdd    vdd   0 {vdd}
 Vddd   vddd  0 {vddd}
-
-Vclk   clk_source 0 pulse(0 {vddd} 10n 0.5n 0.5n 9.5n 20n)
-Rclk   clk_source clk 200
-Cclk   clk   0 20f
 
 * ---------------------------------------------------------------------------
 * Row controls
@@ -31,12 +29,14 @@ Cclk   clk   0 20f
 * The reset conversion is left out. Power-up, tail sampling, auto-zero and
 * skew follow row_timer, then the transfer runs at once and the signal ramp
 * starts at cycle 125.
-Vpd    pd     0 pwl(0 {vddd} {t_edge} {vddd} {t_edge + t_fall} 0)
-Vsmp   sample 0 pwl(0 0 {t_edge} 0 {t_edge + t_fall} {vddd}
-+ {t_edge + 45*t_clock} {vddd} {t_edge + 45*t_clock + t_fall} 0)
-Vaz    az     0 pwl(0 0 {t_edge + 50*t_clock} 0 {t_edge + 50*t_clock + t_fall} {vddd}
-+ {t_edge + 100*t_clock} {vddd} {t_edge + 100*t_clock + t_fall} 0)
-Vskew  skew   0 pwl(0 0 {t_edge + 100*t_clock} 0 {t_edge + 100*t_clock + t_fall} {vddd})
+Vpd    pd     0 pwl(0 {vddd} {t_edge} {vddd} {t_edge + t_slew} 0)
+Vsmp   sample 0 pwl(0 0 {t_edge} 0 {t_edge + t_slew} {vddd}
++ {t_edge + 45*t_clock} {vddd} {t_edge + 45*t_clock + t_slew} 0)
+Vaz    az     0 pwl(0 0 {t_edge + 50*t_clock} 0 {t_edge + 50*t_clock + t_slew} {vddd}
++ {t_edge + 100*t_clock} {vddd} {t_edge + 100*t_clock + t_slew} 0)
+Vskew  skew   0 pwl(0 0 {t_edge + 100*t_clock} 0 {t_edge + 100*t_clock + t_slew} {vddd})
+
+* replica tail never gated
 Vgr    gate_rep 0 0
 
 * ---------------------------------------------------------------------------
@@ -78,9 +78,18 @@ Xcolumn vdd 0 vddd col ramp pd sample az skew gate_main gate_rep cmp_main cmp_re
 * Two flip-flops synchronise cmp_rep, and a third drops gate_main on the
 * next edge, as in column_ctrl. The gate is raised at the ramp start and
 * stays down once the replica has been seen.
-Venable enable_source 0 pwl(0 0 {ramp_from - 0.5*t_clock} 0 {ramp_from - 0.5*t_clock + t_fall} {vddd})
+* The 50 MHz clock is made in the digital domain, because it drives nothing
+* but these flip-flops and an analog clock would force four solver
+* breakpoints a cycle (three times the run time). An init_phase of -4.5
+* degrees puts its rising edges on the cycle edges.
+Vosc    osc_control 0 1
+aclock  osc_control d_clk clock
+.model clock d_osc cntl_array=[0 1] freq_array=[50e6 50e6] duty_cycle=0.5
++ init_phase=-4.5 rise_delay=10p fall_delay=10p
 
-abridge [clk cmp_rep enable_source] [d_clk d_rep d_enable] to_logic
+Venable enable_source 0 pwl(0 0 {ramp_from - 0.5*t_clock} 0 {ramp_from - 0.5*t_clock + t_slew} {vddd})
+
+abridge [cmp_rep enable_source] [d_rep d_enable] to_logic
 .model to_logic adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
 
 async1  d_rep   d_clk null null d_sync1  null sync_high
@@ -100,20 +109,21 @@ agateout [d_gate] [gate_main] from_logic
 
 .control
 set num_threads=1
-save col ramp cmp_main cmp_rep gate_main vddd
-tran 2n 11u
-wrdata window_waves.txt v(col) v(ramp) v(cmp_main) v(cmp_rep) v(gate_main)
+save col cmp_main cmp_rep vddd
+* Runs to cycle 440, past the main flip at every corner and sample
+tran 2n 8.85u
+
+* Column step from the auto-zero level to the ramp start
+meas tran reset_level  find v(col) at=2.048u
+meas tran signal_level find v(col) at=2.548u
 
 let half = v(vddd)[0] / 2
-meas tran reset_level  find v(col) at=2.0u
-meas tran signal_level find v(col) at=2.5u
-meas tran t_rep  when v(cmp_rep)=$&half fall=1 td=2.55u
-let t_after = t_rep + 200n
-meas tran t_main when v(cmp_main)=$&half fall=1 td=$&t_after
+meas tran t_rep  when v(cmp_rep)=$&half  fall=1 td=2.55u
+meas tran t_main when v(cmp_main)=$&half fall=1 td=2.55u
 
-let step_mv = (reset_level - signal_level) * 1000
-let window  = (t_main - t_rep) / 20n
+let step_mv    = (reset_level - signal_level) * 1000
 let main_cycle = (t_main - 50.25n) / 20n
+let window     = (t_main - t_rep) / 20n
 echo "column_step_mv = $&step_mv"
 echo "main_flip_cycle = $&main_cycle"
 echo "window_clocks = $&window"

@@ -1,0 +1,60 @@
+full_scale: double-sampled code at 960 LSB, gated mode
+* ---------------------------------------------------------------------------
+* full_scale.spice   one column converting a 480 mV column step
+* ---------------------------------------------------------------------------
+.include benches/row_sources.spice
+.include benches/pixel.spice
+.include analog/column.spice
+.option gmin=1e-15
+
+* Photo charge for a column step near 480 mV (960 LSB) at tt
+.param charge = 2.48f
+
+* ---------------------------------------------------------------------------
+* Column 0 at full scale
+* ---------------------------------------------------------------------------
+Xpixel_0 vdd 0 col_0 pixel_reset pixel_tx pixel_select pixel charge={charge} t_expose=0.6u
+Xcolumn_0 vdd 0 vddd col_0 ramp pd sample az skew gate_main_0 gate_rep_0
++ cmp_main_0 cmp_rep_0 column
+
+Vtm1_0 tm1_0 0 0
+Vtm0_0 tm0_0 0 0
+
+* Columns 1 and 2 of the logic are left idle, comparators held high
+Vtm1_1 tm1_1 0 0
+Vtm0_1 tm0_1 0 0
+Vcm_1  cmp_main_1 0 {vddd}
+Vcr_1  cmp_rep_1  0 {vddd}
+Vtm1_2 tm1_2 0 0
+Vtm0_2 tm0_2 0 0
+Vcm_2  cmp_main_2 0 {vddd}
+Vcr_2  cmp_rep_2  0 {vddd}
+
+* Code as a number
+Bcode_0 code_0 0 V = v(c0_0) + 2*v(c0_1) + 4*v(c0_2) + 8*v(c0_3) + 16*v(c0_4)
++ + 32*v(c0_5) + 64*v(c0_6) + 128*v(c0_7) + 256*v(c0_8) + 512*v(c0_9)
+
+.control
+set num_threads=1
+save col_0 code_0
+* Runs to cycle 1400, past the main flip and the code register
+tran 2n 28.05u
+
+* Column levels before the transfer (cycle 262) and before the signal ramp
+* (cycle 302), and the lowest level during the signal ramp
+meas tran reset_0  find v(col_0) at=5.2503u
+meas tran signal_0 find v(col_0) at=6.0303u
+meas tran lowest_0 min  v(col_0) from=6.0303u to=28.04u
+
+meas tran code_0 find v(code_0) at=28.04u
+
+let ideal_0 = (reset_0 - signal_0) / 0.5e-3
+let error_0 = code_0 - ideal_0
+echo "column_reset_v = $&reset_0"
+echo "column_signal_v = $&signal_0"
+echo "column_lowest_v = $&lowest_0"
+echo "code_lsb = $&code_0"
+echo "ideal_lsb = $&ideal_0"
+echo "code_error_lsb = $&error_0"
+.endc
+.end

@@ -1,0 +1,64 @@
+gating: gated minus ungated code for the same photo charge
+* ---------------------------------------------------------------------------
+* gating.spice   one row, TM = 00 beside TM = 01
+* ---------------------------------------------------------------------------
+.include benches/row_sources.spice
+.include benches/pixel.spice
+.include analog/column.spice
+.option gmin=1e-15
+
+* A step near 100 LSB puts the replica flip below phase 128 and the main
+* flip above it, so the gated count carries into the MSB latch.
+.param charge = 0.23f
+
+* ---------------------------------------------------------------------------
+* Column 0 gated, column 1 ungated
+* ---------------------------------------------------------------------------
+Xpixel_0 vdd 0 col_0 pixel_reset pixel_tx pixel_select pixel charge={charge} t_expose=0.6u
+Xcolumn_0 vdd 0 vddd col_0 ramp pd sample az skew gate_main_0 gate_rep_0
++ cmp_main_0 cmp_rep_0 column
+Xpixel_1 vdd 0 col_1 pixel_reset pixel_tx pixel_select pixel charge={charge} t_expose=0.6u
+Xcolumn_1 vdd 0 vddd col_1 ramp pd sample az skew gate_main_1 gate_rep_1
++ cmp_main_1 cmp_rep_1 column
+
+Vtm1_0 tm1_0 0 0
+Vtm0_0 tm0_0 0 0
+Vtm1_1 tm1_1 0 0
+Vtm0_1 tm0_1 0 {vddd}
+
+* Column 2 of the logic is left idle, comparators held high
+Vtm1_2 tm1_2 0 0
+Vtm0_2 tm0_2 0 0
+Vcm_2  cmp_main_2 0 {vddd}
+Vcr_2  cmp_rep_2  0 {vddd}
+
+* ---------------------------------------------------------------------------
+* Codes as numbers
+* ---------------------------------------------------------------------------
+Bcode_0 code_0 0 V = v(c0_0) + 2*v(c0_1) + 4*v(c0_2) + 8*v(c0_3) + 16*v(c0_4)
++ + 32*v(c0_5) + 64*v(c0_6) + 128*v(c0_7) + 256*v(c0_8) + 512*v(c0_9)
+Bcode_1 code_1 0 V = v(c1_0) + 2*v(c1_1) + 4*v(c1_2) + 8*v(c1_3) + 16*v(c1_4)
++ + 32*v(c1_5) + 64*v(c1_6) + 128*v(c1_7) + 256*v(c1_8) + 512*v(c1_9)
+
+.control
+set num_threads=1
+save col_0 col_1 code_0 code_1
+* Runs to cycle 590, past the main flip and the code register
+tran 2n 11.85u
+
+* Column levels before the transfer (cycle 262) and before the signal ramp
+* (cycle 302)
+meas tran reset_0  find v(col_0) at=5.2503u
+meas tran signal_0 find v(col_0) at=6.0303u
+
+meas tran code_gated   find v(code_0) at=11.84u
+meas tran code_ungated find v(code_1) at=11.84u
+
+let ideal      = (reset_0 - signal_0) / 0.5e-3
+let difference = code_gated - code_ungated
+echo "ideal_lsb = $&ideal"
+echo "code_gated_lsb = $&code_gated"
+echo "code_ungated_lsb = $&code_ungated"
+echo "mode_difference_lsb = $&difference"
+.endc
+.end

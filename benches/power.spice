@@ -1,0 +1,79 @@
+power: analog power per column, all blocks on
+* ---------------------------------------------------------------------------
+* power.spice   column supply power with every block on
+* ---------------------------------------------------------------------------
+.include benches/pixel.spice
+.include analog/column.spice
+.option gmin=1e-15
+
+.param t_edge  = 50.25n
+.param t_clock = 20n
+
+* ---------------------------------------------------------------------------
+* Supplies
+* ---------------------------------------------------------------------------
+* The pixel shares vdd, so the column load current is counted where it is
+* drawn.
+Vdd    vdd   0 {vdd}
+Vddd   vddd  0 {vddd}
+
+* ---------------------------------------------------------------------------
+* Row controls on the column's schedule
+* ---------------------------------------------------------------------------
+* pd falls at cycle 0, sample over cycles 0 to 44, az over 50 to 99, skew
+* and the ramp step from cycle 100. No tail is gated.
+Vpd     pd_s     0 pwl(0 {vddd} {t_edge} {vddd} {t_edge + 0.2n} 0)
+Vsample sample_s 0 pwl(0 0 {t_edge} 0 {t_edge + 0.2n} {vddd}
++ {t_edge + 45*t_clock} {vddd} {t_edge + 45*t_clock + 0.2n} 0)
+Vaz     az_s     0 pwl(0 0 {t_edge + 50*t_clock} 0 {t_edge + 50*t_clock + 0.2n} {vddd}
++ {t_edge + 100*t_clock} {vddd} {t_edge + 100*t_clock + 0.2n} 0)
+Vskew   skew_s   0 pwl(0 0 {t_edge + 100*t_clock} 0 {t_edge + 100*t_clock + 0.2n} {vddd})
+Vgm     gate_main 0 0
+Vgr     gate_rep  0 0
+
+* logic output impedance
+Rpd     pd_s     pd        500
+Rsample sample_s sample    500
+Raz     az_s     az        500
+Rskew   skew_s   skew      500
+
+* ---------------------------------------------------------------------------
+* Ramp
+* ---------------------------------------------------------------------------
+* The step is 60 mV rather than the 32 mV ramp top, so that the replica is
+* clear of its offset and both second stages conduct, as ahead of a crossing.
+Vramp  ramp_s 0 pwl(0 1.0 {t_edge + 100*t_clock} 1.0 {t_edge + 100*t_clock + 40n} 1.060)
+Rramp  ramp_s ramp 2k
+Cramp  ramp   0    200f
+
+* ---------------------------------------------------------------------------
+* Pixel held in reset, and the column
+* ---------------------------------------------------------------------------
+Vrstg  pixel_reset  0 3.0
+Vtx    pixel_tx     0 0
+Vsel   pixel_select 0 {vdd}
+Xpixel vdd 0 col pixel_reset pixel_tx pixel_select pixel
+
+Xcolumn vdd 0 vddd col ramp pd sample az skew gate_main gate_rep
++ cmp_main cmp_rep column
+Ccm    cmp_main 0 5f
+Ccr    cmp_rep  0 5f
+
+* ---------------------------------------------------------------------------
+* Average power, cycles 110 to 124
+* ---------------------------------------------------------------------------
+.control
+set num_threads=1
+option method=gear
+save i(vdd) v(vdd)
+tran 1n 2.55u
+let supply = -i(vdd)
+let drawn  = supply*v(vdd)
+meas tran supply_a avg supply from=2.25025u to=2.53025u
+let supply_ua = supply_a*1e6
+meas tran power_w avg drawn from=2.25025u to=2.53025u
+let power_uw  = power_w*1e6
+echo "supply_ua = $&supply_ua"
+echo "power_uw = $&power_uw"
+.endc
+.end
