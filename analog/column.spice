@@ -27,9 +27,10 @@ Xbias  vdd vss pd_b sample_b gate_main_b gate_rep_b vtail_main vtail_rep
 * Main and replica comparators
 * ---------------------------------------------------------------------------
 * The main preamp keeps its skew switch, tied off, so both carry the same
-* devices and parasitic loads.
-Xmain  vdd vss vx ramp col vtail_main az_b vss    out_main preamp
-Xrep   vdd vss vx ramp col vtail_rep  az_b skew_b out_rep  preamp
+* devices and parasitic loads. Both precharge their gates while the tails
+* are sampled.
+Xmain  vdd vss vx ramp col vtail_main az_b sample_b vss    out_main preamp
+Xrep   vdd vss vx ramp col vtail_rep  az_b sample_b skew_b out_rep  preamp
 Xsmain vdd vss vx out_main vbp_main pd_b cmp_main second_stage
 Xsrep  vdd vss vx out_rep  vbp_rep  pd_b cmp_rep  second_stage
 

@@ -129,10 +129,17 @@ XBS4  vbc pg  vdd vdd sky130_fd_pr__pfet_01v8   w=2    l=0.5 as=0.58 ad=0.58 ps=
 XBC1  vbc bc1 vss     sky130_fd_pr__res_high_po w=0.35 l=60                                   ; 4 x 60 um, 0.25 V above vbn
 XBC2  bc1 bc2 vss     sky130_fd_pr__res_high_po w=0.35 l=60
 XBC3  bc2 bc3 vss     sky130_fd_pr__res_high_po w=0.35 l=60
-XBC4  bc3 vbn vss     sky130_fd_pr__res_high_po w=0.35 l=60
-XBN   vbn vbn vss vss sky130_fd_pr__nfet_01v8   w=1    l=4   as=0.29 ad=0.29 ps=2.58 pd=2.58  ; load finger, 1 uA
+XBC4  bc3 bn  vss     sky130_fd_pr__res_high_po w=0.35 l=60
+XBN   bn  bn  vss vss sky130_fd_pr__nfet_01v8   w=1    l=4   as=0.29 ad=0.29 ps=2.58 pd=2.58  ; load finger, 1 uA
 XBPD1 vbc pd  vss vss sky130_fd_pr__nfet_01v8   w=0.42 l=1   as=0.12 ad=0.12 ps=1.42 pd=1.42
-XBPD2 vbn pd  vss vss sky130_fd_pr__nfet_01v8   w=0.42 l=1   as=0.12 ad=0.12 ps=1.42 pd=1.42
+XBPD2 bn  pd  vss vss sky130_fd_pr__nfet_01v8   w=0.42 l=1   as=0.12 ad=0.12 ps=1.42 pd=1.42
+Cwbn  bn  vss         5f
+
+* load gate sampled with the tails, so the reference noise stays off the line
+XBSN  bn  smp  vbn vss sky130_fd_pr__nfet_01v8  w=0.42 l=1   as=0.12 ad=0.12 ps=1.42 pd=1.42  ; long, hold leakage
+XBSP  bn  smpb vbn vdd sky130_fd_pr__pfet_01v8  w=0.42 l=1   as=0.12 ad=0.12 ps=1.42 pd=1.42
+XCBN  vbn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                          ; 200 fF hold, 3x the load gate
+XBPD3 vbn pd  vss vss sky130_fd_pr__nfet_01v8   w=0.42 l=1   as=0.12 ad=0.12 ps=1.42 pd=1.42
 Cwvbn vbn vss         10f
 Cwvbc vbc vss         10f
 

@@ -1,8 +1,8 @@
 * ---------------------------------------------------------------------------
 * preamp.spice   auto-zeroed PMOS-input preamp with skewed mirror
 * ---------------------------------------------------------------------------
-.subckt preamp vdd vss vx ramp pix vtail az skew out
-Xcore vdd vss vx ramp pix vtail az skew out out preamp_core
+.subckt preamp vdd vss vx ramp pix vtail az precharge skew out
+Xcore vdd vss vx ramp pix vtail az precharge skew out out preamp_core
 .ends preamp
 
 * ---------------------------------------------------------------------------
@@ -10,7 +10,7 @@ Xcore vdd vss vx ramp pix vtail az skew out out preamp_core
 * ---------------------------------------------------------------------------
 * The stability testbench opens the auto-zero loop between out and fb. The
 * preamp above closes it with a plain connection.
-.subckt preamp_core vdd vss vx ramp pix vtail az skew out fb
+.subckt preamp_core vdd vss vx ramp pix vtail az precharge skew out fb
 
 * ---------------------------------------------------------------------------
 * Tail and input pair
@@ -38,12 +38,35 @@ XM4b  out   diode leg   vss   sky130_fd_pr__nfet_01v8 w=10  l=1   nf=2  as=2.9  
 XMS   leg   skew  vx    vss   sky130_fd_pr__nfet_01v8 w=1   l=0.15      as=0.29  ad=0.29  ps=2.58  pd=2.58
 
 * ---------------------------------------------------------------------------
-* Auto-zero switches and input couplings
+* Auto-zero switches
 * ---------------------------------------------------------------------------
 * minimum NMOS switches, one each side, so their injection is common-mode
 XSR   g1    az    diode vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     as=0.122 ad=0.122 ps=1.42  pd=1.42
 XSP   g2    az    fb    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     as=0.122 ad=0.122 ps=1.42  pd=1.42
 
+* ---------------------------------------------------------------------------
+* Gate precharge while the tail is sampled
+* ---------------------------------------------------------------------------
+* After a long power-down the gates have leaked low, and the tail alone
+* can't lift 1 pF each within auto-zero. While precharge is high, a follower
+* lifts each drain to a threshold below its gate drive, within 0.1 V of the
+* auto-zero level at every corner, and the mirror sinks the excess. The gates
+* are tied to the drains meanwhile, so the kick from the common source at
+* wake is sunk as well.
+
+* long followers still fill 1 pF in 0.2 us, and leave under 0.5 uA each in
+* the mirror when they let go, so vx barely moves
+XQR   vdd   precharge diode vss sky130_fd_pr__nfet_01v8 w=0.42 l=8      as=0.122 ad=0.122 ps=1.42  pd=1.42
+XQP   vdd   precharge fb    vss sky130_fd_pr__nfet_01v8 w=0.42 l=8      as=0.122 ad=0.122 ps=1.42  pd=1.42
+
+* sized as the auto-zero switches, and open 100 ns before auto-zero starts,
+* which overwrites their injection
+XPR   g1    precharge diode vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   as=0.122 ad=0.122 ps=1.42  pd=1.42
+XPP   g2    precharge fb    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   as=0.122 ad=0.122 ps=1.42  pd=1.42
+
+* ---------------------------------------------------------------------------
+* Input couplings
+* ---------------------------------------------------------------------------
 * equal MIM couplings near 1 pF, top plate on the gate
 XCR   ramp  g1    sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCP   pix   g2    sky130_fd_pr__cap_mim_m3_1 w=22 l=22

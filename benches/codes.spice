@@ -7,10 +7,10 @@ codes: double-sampled codes at 96, 160 and 224 LSB, gated mode
 .include analog/column.spice
 .option gmin=1e-15
 
-* Photo charge per column, for column steps near 48, 80 and 112 mV
-.param charge_0 = 0.245f
-.param charge_1 = 0.408f
-.param charge_2 = 0.571f
+* Photo charge per column, for column steps of 96, 160 and 224 LSB at tt
+.param charge_0 = 0.236f
+.param charge_1 = 0.399f
+.param charge_2 = 0.5625f
 
 * ---------------------------------------------------------------------------
 * Three columns in gated mode
@@ -40,42 +40,40 @@ Bcode_1 code_1 0 V = v(c1_0) + 2*v(c1_1) + 4*v(c1_2) + 8*v(c1_3) + 16*v(c1_4)
 Bcode_2 code_2 0 V = v(c2_0) + 2*v(c2_1) + 4*v(c2_2) + 8*v(c2_3) + 16*v(c2_4)
 + + 32*v(c2_5) + 64*v(c2_6) + 128*v(c2_7) + 256*v(c2_8) + 512*v(c2_9)
 
+* The row starts from a long power-down, in which the preamps' input gates
+* have leaked to ground
+.ic v(xcolumn_0.xmain.xcore.g1)=0 v(xcolumn_0.xmain.xcore.g2)=0
++   v(xcolumn_0.xrep.xcore.g1)=0  v(xcolumn_0.xrep.xcore.g2)=0
++   v(xcolumn_1.xmain.xcore.g1)=0 v(xcolumn_1.xmain.xcore.g2)=0
++   v(xcolumn_1.xrep.xcore.g1)=0  v(xcolumn_1.xrep.xcore.g2)=0
++   v(xcolumn_2.xmain.xcore.g1)=0 v(xcolumn_2.xmain.xcore.g2)=0
++   v(xcolumn_2.xrep.xcore.g1)=0  v(xcolumn_2.xrep.xcore.g2)=0
+
 .control
 set num_threads=1
-save az pd sample ramp gate_main_0 gate_rep_0 xcolumn_0.out_main xcolumn_0.out_rep col_0 col_1 col_2 cmp_main_0 cmp_rep_0 cmp_main_1 cmp_rep_1 cmp_main_2 cmp_rep_2
-+ code_0 code_1 code_2
+save col_0 col_1 col_2 cmp_main_0 cmp_main_1 cmp_main_2 code_0 code_1 code_2
 * Runs to cycle 620, past the main flip of the largest code
 tran 2n 12.45u
-wrdata debug.txt v(col_0) v(cmp_main_0) v(cmp_rep_0) v(code_0) v(az) v(gate_main_0) v(gate_rep_0) v(ramp) v(pd) v(sample) v(xcolumn_0.out_main) v(xcolumn_0.out_rep)
 
-* Column levels, just before the transfer (cycle 262) and before the signal
-* ramp (cycle 302)
-meas tran reset_0  find v(col_0) at=5.2503u
-meas tran signal_0 find v(col_0) at=6.0303u
-meas tran reset_1  find v(col_1) at=5.2503u
-meas tran signal_1 find v(col_1) at=6.0303u
-meas tran reset_2  find v(col_2) at=5.2503u
-meas tran signal_2 find v(col_2) at=6.0303u
-
-meas tran code_0 find v(code_0) at=12.44u
-meas tran code_1 find v(code_1) at=12.44u
-meas tran code_2 find v(code_2) at=12.44u
-
-let ideal_0 = (reset_0 - signal_0) / 0.5e-3
-let ideal_1 = (reset_1 - signal_1) / 0.5e-3
-let ideal_2 = (reset_2 - signal_2) / 0.5e-3
-let error_0 = code_0 - ideal_0
-let error_1 = code_1 - ideal_1
-let error_2 = code_2 - ideal_2
-
-echo "code_lsb = $&code_0"
-echo "ideal_lsb = $&ideal_0"
-echo "code_error_lsb = $&error_0"
-echo "code_lsb = $&code_1"
-echo "ideal_lsb = $&ideal_1"
-echo "code_error_lsb = $&error_1"
-echo "code_lsb = $&code_2"
-echo "ideal_lsb = $&ideal_2"
-echo "code_error_lsb = $&error_2"
+* Column level as each conversion resolves it: the mean over the 32 clocks
+* before the main flip. Reading it at fixed times catches the kick of the
+* ramp's return to its top and the comparators' own swings instead.
+let window = 0.64u
+let column = 0
+while column < 3
+  meas tran flip_reset when v(cmp_main_$&column)=0.9 fall=1 from=2.5503u
+  meas tran flip_signal when v(cmp_main_$&column)=0.9 fall=1 from=6.1103u
+  let reset_from = flip_reset - window
+  let signal_from = flip_signal - window
+  meas tran reset_level avg v(col_$&column) from=$&reset_from to=$&flip_reset
+  meas tran signal_level avg v(col_$&column) from=$&signal_from to=$&flip_signal
+  meas tran code find v(code_$&column) at=12.44u
+  let ideal = (reset_level - signal_level) / 0.5e-3
+  let error = code - ideal
+  echo "code_lsb = $&code"
+  echo "ideal_lsb = $&ideal"
+  echo "code_error_lsb = $&error"
+  let column = column + 1
+end
 .endc
 .end

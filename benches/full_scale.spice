@@ -36,15 +36,19 @@ Bcode_0 code_0 0 V = v(c0_0) + 2*v(c0_1) + 4*v(c0_2) + 8*v(c0_3) + 16*v(c0_4)
 
 .control
 set num_threads=1
-save col_0 code_0
+save col_0 code_0 cmp_main_0
 * Runs to cycle 1400, past the main flip and the code register
 tran 2n 28.05u
 
-* Column levels before the transfer (cycle 262) and before the signal ramp
-* (cycle 302), and the lowest level during the signal ramp
-meas tran reset_0  find v(col_0) at=5.2503u
-meas tran signal_0 find v(col_0) at=6.0303u
-meas tran lowest_0 min  v(col_0) from=6.0303u to=28.04u
+* Column level as each conversion resolves it: the mean over the 32 clocks
+* before the main flip, and the lowest level during the signal ramp
+meas tran flip_reset  when v(cmp_main_0)=0.9 fall=1 from=2.5503u
+meas tran flip_signal when v(cmp_main_0)=0.9 fall=1 from=6.1103u
+let reset_from = flip_reset - 0.64u
+let signal_from = flip_signal - 0.64u
+meas tran reset_0  avg v(col_0) from=$&reset_from to=$&flip_reset
+meas tran signal_0 avg v(col_0) from=$&signal_from to=$&flip_signal
+meas tran lowest_0 min v(col_0) from=6.1103u to=28.04u
 
 meas tran code_0 find v(code_0) at=28.04u
 

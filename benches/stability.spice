@@ -33,8 +33,8 @@ Cpix  pix    0    300f
 * Preamps in auto-zero
 * ---------------------------------------------------------------------------
 * main preamp opened between out and fb by the loop probe, replica closed
-Xmain vdd 0 vx ramp pix vtail   az skew out fb preamp_core
-Xrep  vdd 0 vx ramp pix vtail_r az skew out_rep preamp
+Xmain vdd 0 vx ramp pix vtail   az 0 skew out fb preamp_core
+Xrep  vdd 0 vx ramp pix vtail_r az 0 skew out_rep preamp
 
 Xs1   vdd 0 vx out     vbp pd cmp_main second_stage
 Xs2   vdd 0 vx out_rep vbp_r pd cmp_rep  second_stage

@@ -105,3 +105,81 @@ On a gating step vx moves -52/+61 mV at tt, -14/+49 mV at ss_cold and
 follower current cut the excursions by about 30% but took the vx loop's
 phase margin at ff_hot to 50 to 57 degrees, under the 60-degree limit, so
 neither was kept. This stays open.
+
+4 Comparators
+=============
+
+4.1 Auto-zero unsettled after power-down
+----------------------------------------
+
+The first whole-column codes run (codes bench, tt) read codes of 137, 0
+and 0 for ideal codes of 113, 177 and 241. The floating input gates start
+near 0 V after the operating point or a long power-down, and the column
+falling at wake pulls the pixel-side gate lower still. Only the 1 uA tail
+lifts about 1 pF a gate, about 0.5 V/us, against an auto-zero level near
+0.85 V at tt. At the end of auto-zero the gates were still rising, and
+the ramp node carried the charging current of six gates through its
+source resistance (5.8 mV). About 45 mV of offset was frozen, so the
+reset conversion never flipped (R saturated at 127) and the signal flips
+came about 90 clocks late, after the deck's end for the two larger codes.
+Starting auto-zero at cycle 5 instead of 50 was not enough, and
+precharging the gates to vdd left too slow a discharge at ss_cold through
+the minimum auto-zero switch. While sample is high, two long NMOS
+followers (w 0.42, l 8) now lift each preamp's drains to about one
+threshold below the sample drive, and two switches sized as the auto-zero
+switches tie the gates to the drains. The mirror sinks any excess, and
+auto-zero overwrites the switches' injection. With the gates started at
+0 V, the gate level at the end of auto-zero differs from a start with
+charged gates by 0.003 to 0.005 mV (az_precharge bench, all corners),
+against 59 mV (ff_hot), 214 mV (ss_cold) and 184 mV (tt) before the fix.
+The codes bench starts from discharged gates.
+
+4.2 Full-scale error at ff_hot
+------------------------------
+
+The full-scale bench (960 LSB) reads -14.0 LSB at tt, -8.3 LSB at ss_cold
+and -102.9 LSB at ff_hot. At ff_hot the gates fall to about 0.6 V at full
+scale from an auto-zero level of 1.06 V, with vx at 0.49 V. The pair's
+common source then sits near 1.2 V and its drains at the mirror level,
+about 0.94 V, so the output-side device spends most of the conversion in
+triode and its gate tracks the ramp-side gate by about 25%. The replica
+flips only 9 clocks ahead and the main about 100 clocks early. With the
+ramp held flat the gate does not move, so it is not a leak. The pair
+needs more headroom at the bottom of the input range. This row is open.
+
+At ss_cold the column line falls from 0.766 V to 0.290 V at full scale,
+and to 0.273 V at the main flip, below the 0.3 V that the cascoded load
+needs.
+
+4.3 Window close to its upper limit at ff_hot
+---------------------------------------------
+
+The window bench reads 84.9 clocks at tt, 82.0 at ss_cold and 90.4 at
+ff_hot without mismatch, and 78.8 to 93.8 clocks over 20 seeds at each
+corner. The limit is 32 to 96 clocks. ff_hot is above the design target
+of 50 to 85 clocks and 2.2 clocks from the limit.
+
+4.4 Code offset from the column read at fixed times
+---------------------------------------------------
+
+The codes bench first took its ideal code from the column line read at
+cycles 260 and 302 and read -10.5 to -7.0 LSB at tt. The ramp's return
+to its top at cycle 253 and the transfer kick the line through C_P, and
+it had not settled at those reads (4 mV high at cycle 260). The bench now
+takes each level as the mean over the 32 clocks before the main flip of
+that conversion, which is what the comparator resolves, and reads -1.08
+to -0.50 LSB at tt. The full-scale bench takes its levels the same way.
+
+5 Noise
+=======
+
+5.1 Reference noise on the column load
+--------------------------------------
+
+The noise bench first read 272 uV at 27 C and 334 uV at 85 C against the
+300 uV limit. The load's gate followed the reference all the time, so the
+noise of the reference resistors and bias devices modulated the 2 uA load,
+and the follower's 26 kohm output resistance turned it into line noise of
+about 240 uV after double sampling. The load's gate is now sampled on a
+200 fF MIM capacitor with the tails and held through the row. The hold
+drifts 0.05% over 5 us at ff_hot (about 33 uV on the line).

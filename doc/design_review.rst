@@ -99,3 +99,30 @@ specification was eased by any fix.
      - medium
      - Window bench skips the reset conversion and ends at the main flip.
      - .ci/run prints its wall time
+
+2 Second review
+===============
+
+A second reading of the plan and the specification, with no simulation,
+raised the case below. It was run as a short simulation before the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - After a long power-down the preamp's input gates have leaked low,
+       and only the 1 uA tail lifts about 1 pF a gate during the 1 us of
+       auto-zero. Confirmed: from 0 V the gates ended auto-zero 59 mV
+       (ff_hot) to 214 mV (ss_cold) short and still rising, and the
+       first codes run lost its row.
+     - high
+     - While sample is high, followers lift each preamp's drains near
+       the auto-zero level and switches tie the gates to them.
+     - az_from_power_down row (az_precharge bench, every corner); codes
+       bench starts from discharged gates
