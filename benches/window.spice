@@ -110,8 +110,9 @@ agateout [d_gate] [gate_main] from_logic
 .control
 set num_threads=1
 save col cmp_main cmp_rep vddd
-* Runs to cycle 440, past the main flip at every corner and sample
-tran 2n 8.85u
+* Runs to cycle 600. At ss_cold some mismatch samples transfer the photo
+* charge slowly, and the main flip came as late as cycle 495.
+tran 2n 12.05u
 
 * Column step from the auto-zero level to the ramp start
 meas tran reset_level  find v(col) at=2.048u
