@@ -51,6 +51,18 @@ ngspice's default gmin across each junction on the floating diffusion
 drooped it by about 0.8 mV/us, 2 LSB over a row. Whole-column decks set
 gmin to 1e-15.
 
+2.3 Slow charge transfer at ss_cold
+-----------------------------------
+
+In the first whole sign-off run, 6 of the 20 ss_cold samples of the window
+bench gave no value, because the main flip came after the bench's end at
+cycle 440. With some mismatch draws the bench pixel's minimum transfer
+gate, driven to 1.7 V, empties the photodiode slowly, and the column line
+kept falling through the signal ramp (the step read 76 to 125 mV for one
+photo charge, and the main flipped as late as cycle 536). The window
+figure does not depend on the step, so the bench now runs to cycle 600,
+and every sample gives a value (77.7 to 91.6 clocks at ss_cold).
+
 3 Current control
 =================
 
