@@ -33,6 +33,14 @@ XM3   diode diode vx    vss   sky130_fd_pr__nfet_01v8 w=10  l=1   nf=2  as=2.9  
 XM4   out   diode vx    vss   sky130_fd_pr__nfet_01v8 w=10  l=1   nf=2  as=2.9   ad=2.9   ps=21.16 pd=21.16
 XM4b  out   diode leg   vss   sky130_fd_pr__nfet_01v8 w=10  l=1   nf=2  as=2.9   ad=2.9   ps=21.16 pd=21.16
 
+* output clamp
+* Holds out about 0.12 V above the mirror level while the pair is unbalanced,
+* so each flip starts from the same output level. Left free, out rose to the
+* common source, which falls with the signal, and a full-scale flip came
+* 5 LSB sooner after the crossing than the reset flip. At W/L 1 the clamp
+* carries 0.1 uA at the second stage's trip point in both conversions.
+XMK   out   out   vx    vss   sky130_fd_pr__nfet_01v8 w=1   l=1         as=0.29  ad=0.29  ps=2.58  pd=2.58
+
 * skew switch sits at the source end, so its charge goes into vx and its
 * 0.3 mV drop at 0.33 uA moves the offset by well under 1 mV
 XMS   leg   skew  vx    vss   sky130_fd_pr__nfet_01v8 w=1   l=0.15      as=0.29  ad=0.29  ps=2.58  pd=2.58

@@ -6,9 +6,11 @@
 * ---------------------------------------------------------------------------
 * Common-source stage on vx
 * ---------------------------------------------------------------------------
-* Small on purpose: its gate is the main load on the preamp output, and at
-* W/L 2 it trips about 0.1 V above the balance level, 1 mV at the preamp input
-XMN   gain  in    vx    vss   sky130_fd_pr__nfet_01v8 w=1    l=0.5      as=0.29  ad=0.29  ps=2.58  pd=2.58
+* W/L 16 trips within 30 mV of the balance level. At full scale the common
+* source of the pair sits only 0.2 V above the mirror at ff_hot, and a trip
+* point 0.15 V above the balance level (W/L 2) put the output-side device in
+* triode at the decision, 30 LSB early.
+XMN   gain  in    vx    vss   sky130_fd_pr__nfet_01v8 w=8    l=0.5      as=2.32  ad=2.32  ps=16.58 pd=16.58
 * load copies the current-control diode, 1 uA
 XMP   gain  vbp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=2    l=2        as=0.58  ad=0.58  ps=4.58  pd=4.58
 

@@ -149,19 +149,50 @@ The codes bench starts from discharged gates.
 4.2 Full-scale error at ff_hot
 ------------------------------
 
-The full-scale bench (960 LSB) reads -14.0 LSB at tt, -8.3 LSB at ss_cold
-and -102.9 LSB at ff_hot. At ff_hot the gates fall to about 0.6 V at full
-scale from an auto-zero level of 1.06 V, with vx at 0.49 V. The pair's
-common source then sits near 1.2 V and its drains at the mirror level,
-about 0.94 V, so the output-side device spends most of the conversion in
-triode and its gate tracks the ramp-side gate by about 25%. The replica
-flips only 9 clocks ahead and the main about 100 clocks early. With the
-ramp held flat the gate does not move, so it is not a leak. The pair
-needs more headroom at the bottom of the input range. This row is open.
+With the column levels taken before each main flip, the full-scale bench
+(960 LSB) read -8.1 LSB at tt, -4.9 LSB at ss_cold and -43.7 LSB at ff_hot.
+Both parts of the error come from the pair's common source, which follows
+the input gates down with the signal.
 
-At ss_cold the column line falls from 0.766 V to 0.290 V at full scale,
-and to 0.273 V at the main flip, below the 0.3 V that the cascoded load
-needs.
+At ff_hot the gates fall from the auto-zero level of 1.06 V to about
+0.62 V at full scale, and the common source to 1.24 V, only 0.18 V above
+the mirror level. The second stage (NMOS of W/L 2) tripped 0.15 V above the
+balance level, so the output-side device was in triode when out reached
+the trip point. A DC sweep of one preamp and its second stage puts the
+flip at a gate difference of 2.2 mV with the gates at 1.06 V and of
+16.2 mV with the gates at 0.62 V (29 LSB). The NMOS is now W/L 16 and
+trips within 30 mV of the balance level, and the flip point then moves by
+less than 1.5 mV down to a gate level of 0.55 V.
+
+That left about -5 LSB at every corner. While the pair is unbalanced, out
+rose to the common source, and after each crossing it slewed down to the
+trip point on the small difference current of the pair. The flip came 10
+to 30 clocks after the crossing, and later after the reset level, where
+out starts 0.4 to 0.5 V higher, than after a full-scale level. A
+diode-connected NMOS (W/L 1) from out to vx now holds out about 0.12 V
+above the mirror level while the pair is unbalanced, so both flips start
+from the same level. It carries about 0.1 uA at the trip point, an offset
+that cancels in double sampling, and it lowers the loop gain in auto-zero
+to 15 to 18 dB.
+
+The output-side gate follows the ramp-side gate by about 25% during the
+signal ramp, through the channel of the output-side device while it is in
+triode. This charge returns by the crossing and adds no error.
+
+The code errors of the full-scale bench at each step are listed in the
+following table.
+
+================================  ========  =========  =========
+Circuit                           tt        ss_cold    ff_hot
+================================  ========  =========  =========
+Second-stage NMOS W/L 2           -8.1      -4.9       -43.7
+Second-stage NMOS W/L 16          -5.3      -5.0       -5.0
+W/L 16 and output clamp           -0.08     +0.84      +0.31
+================================  ========  =========  =========
+
+At ss_cold the column line falls from 0.756 V to 0.283 V at full scale,
+and to 0.268 V at its lowest, below the 0.3 V that the cascoded load
+needs. The code error there is within its limit, so the load is unchanged.
 
 4.3 Window close to its upper limit at ff_hot
 ---------------------------------------------
@@ -170,6 +201,10 @@ The window bench reads 84.9 clocks at tt, 82.0 at ss_cold and 90.4 at
 ff_hot without mismatch, and 78.8 to 93.8 clocks over 20 seeds at each
 corner. The limit is 32 to 96 clocks. ff_hot is above the design target
 of 50 to 85 clocks and 2.2 clocks from the limit.
+
+With the output clamp and the wider second-stage NMOS of 4.2, the window
+bench reads 77.2 clocks at tt, 74.7 at ss_cold and 79.8 at ff_hot without
+mismatch. The 20-seed run has not been repeated since.
 
 4.4 Code offset from the column read at fixed times
 ---------------------------------------------------
