@@ -175,6 +175,14 @@ from the same level. It carries about 0.1 uA at the trip point, an offset
 that cancels in double sampling, and it lowers the loop gain in auto-zero
 to 15 to 18 dB.
 
+The clamp also cuts the preamp's gain at the trip point from 3400 to 360,
+which widens the noise band. The noise bench reads 164 uV at 27 C and
+173 uV at 85 C, against 117 uV and 126 uV before, so the 150 uV stretch
+goal is now missed. A clamp of W/L 0.42 read 139 uV and 145 uV and also
+met the full-scale row, but the wake bench then read 1.048 us at tt
+against its 1 us limit, with the second-stage load line the last to
+settle.
+
 The output-side gate follows the ramp-side gate by about 25% during the
 signal ramp, through the channel of the output-side device while it is in
 triode. This charge returns by the crossing and adds no error.
@@ -187,7 +195,8 @@ Circuit                           tt        ss_cold    ff_hot
 ================================  ========  =========  =========
 Second-stage NMOS W/L 2           -8.1      -4.9       -43.7
 Second-stage NMOS W/L 16          -5.3      -5.0       -5.0
-W/L 16 and output clamp           -0.08     +0.84      +0.31
+W/L 16, clamp of W/L 1            -0.08     +0.84      +0.31
+W/L 16, clamp of W/L 0.42         +0.10     -0.33      -0.51
 ================================  ========  =========  =========
 
 At ss_cold the column line falls from 0.756 V to 0.283 V at full scale,
