@@ -120,7 +120,12 @@ meas tran signal_level find v(col) at=2.548u
 
 let half = v(vddd)[0] / 2
 meas tran t_rep  when v(cmp_rep)=$&half  fall=1 td=2.55u
-meas tran t_main when v(cmp_main)=$&half fall=1 td=2.55u
+
+* The main flip is taken as column_ctrl arms it: not before 16 clocks after
+* the main tail is ungated (three edges after the replica flip). The main
+* output can dip while its tail recovers, and the logic ignores that dip.
+let main_from = t_rep + 19 * 20n
+meas tran t_main when v(cmp_main)=$&half fall=1 td=$&main_from
 
 let step_mv    = (reset_level - signal_level) * 1000
 let main_cycle = (t_main - 50.25n) / 20n

@@ -215,6 +215,18 @@ With the output clamp and the wider second-stage NMOS of 4.2, the window
 bench reads 77.2 clocks at tt, 74.7 at ss_cold and 79.8 at ff_hot without
 mismatch. The 20-seed run has not been repeated since.
 
+4.3.1 Main output dip at ungating
+---------------------------------
+
+After the output clamp of section 4.2, the first whole sign-off run read
+windows of 5.3 to 6.3 clocks in 4 of 60 window samples (sample 18 at
+every corner, sample 13 at tt), against 67 to 89 clocks in the others.
+The main preamp's output dipped below the second stage's trip point while
+its tail recovered from gating, and the window bench took that dip as the
+main flip. column_ctrl never counts such a dip, because it arms the stop
+only 16 clocks after ungating and after two high reads. The window bench
+now takes the main flip as the logic does, from 16 clocks after ungating.
+
 4.4 Code offset from the column read at fixed times
 ---------------------------------------------------
 
@@ -228,6 +240,14 @@ to -0.50 LSB at tt. The full-scale bench takes its levels the same way.
 
 5 Noise
 =======
+
+The noise row reads 163.8 uV at 27 C and 172.8 uV at 85 C (noise bench,
+tt). The stretch goal of 150 uV was met at 117.0 and 125.6 uV before the
+output clamp of section 4.2, which cuts the preamp's gain at the trip
+point from about 3400 to 360 and widens the noise bandwidth. A clamp of
+W/L 0.42 kept the stretch goal (139 and 145 uV) but took the wake bench to
+1.048 us at tt, over its 1 us limit, so the W/L 1 clamp was kept and the
+stretch goal stays missed.
 
 5.1 Reference noise on the column load
 --------------------------------------
