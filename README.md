@@ -49,42 +49,41 @@ The blocks and their files are listed in the following table.
 ## 2 Results
 
 The figures below come from the schematic (no block is drawn yet), from
-`signoff run signoff/column.toml` on commit 2c74e18, except where a row
-names a later `signoff sim` run. Each is the worst value over the corners
-that its row names (tt, ss_cold at 1.7 V and -20 C, ff_hot at 1.9 V and
-85 C).
+the `signoff run signoff/column.toml` inside `.ci/run` on commit fddee05,
+except the window, which comes from `signoff sim signoff/column.toml
+window --samples 20` on commit 1ceaac2 after its bench was corrected.
+Each figure is the worst over the corners that its row names (tt;
+ss_cold at 1.7 V and -20 C; ff_hot at 1.9 V and 85 C).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| column_tt and codes, at 96, 160, 224 LSB (LSB) | within 2 | +0.46, -0.56, -1.12 | -0.43, +0.01, -0.50 | +0.74, -0.14, -0.26 | met |
+| column_tt and codes at 96, 160, 224 LSB (LSB) | within 2 | +0.40, +0.38, -0.17 | +0.55, -0.01, -0.53 | +0.72, +0.85, +0.74 | met |
 | gating, gated minus ungated code (LSB) | within 1 | 0 | | | met |
-| window, 20 seeds a corner (clocks) | 32 to 96 | 82.2 to 89.5 | 77.7 to 91.6 (1) | 87.4 to 94.7 | met |
-| tail_settling (%) | within 2 | -0.49 to -0.30 over corners | | | met |
-| wake (us) | 1 | 0.90 to 0.91 over corners | | | met |
-| startup (us) | 5 | 1.35 to 1.66 over corners | | | met |
-| stability, every loop (deg) | at least 60 | 81.6 | 86.5 | 71.3 (2) | met |
-| noise, after double sampling, .noise estimate (uV) | 300 | 117.0 at 27 C, 125.6 at 85 C | | | met, stretch 150 met |
-| power, all blocks on (uW) | 25 | 18.7 | | | met |
-| pd_current (nA) | 50 | | | 0.57 | met |
-| tail_headroom, own row (V) | at least 0.15 | 0.212 | 0.184 | 0.232 | met |
-| az_from_power_down, own row (mV) | within 5 | 0.003 | 0.003 | 0.005 | met |
-| full_scale, own row, 960 LSB (LSB) | within 2 | -8.1 | -4.9 | -43.7 | open |
+| window, 20 seeds a corner (clocks) | 32 to 96 | 71.0 to 82.8 | 67.3 to 84.6 | 74.4 to 88.5 | met |
+| tail_settling (%) | within 2 | -0.26 | -0.31 | -0.08 | met |
+| wake (us) | at most 1 | 0.937 | 0.970 | 0.907 | met |
+| startup (us) | at most 5 | 1.40 | 1.66 | 1.35 | met |
+| stability, every loop (deg) | at least 60 | 81.6 | 87.2 | 71.3 | met |
+| noise, after double sampling, .noise estimate (uV) | at most 300 | 163.8 at 27 C, 172.8 at 85 C | | | met; stretch 150 missed |
+| power, all blocks on (uW) | at most 25 | 18.7 | | | met |
+| pd_current (nA) | at most 50 | | | 0.57 | met |
+| tail_headroom, own row (V) | at least 0.15 | 0.215 | 0.186 | 0.236 | met |
+| full_scale at 960 LSB, own row (LSB) | within 2 | -0.08 | +0.84 | +0.31 | met |
+| az_from_power_down, own row (mV) | within 5 | 0.012 | 0.215 | 0.006 | met |
 | dnl, inl, model_agreement, toggle_cut | | | | | model not built |
 | logic_bench, logic_checks, logic_reset | | | | | not built |
 | flow_setup, flow_hold, flow_routing | | | | | not built |
 
-(1) From `signoff sim signoff/column.toml window --corner ss_cold
---samples 20` on commit e5f4fd7, after the window bench was lengthened.
-In the run on 2c74e18, 6 of the 20 ss_cold samples flipped after the
-bench's end. (2) From `signoff sim signoff/column.toml stability` on
-commit e5f4fd7, where the bench also opens the current control's vx and
-reference loops; the lowest margin is the vx loop at ff_hot.
-
-The codes, gating and window benches run the logic in Icarus through
-d_cosim, and the codes bench starts every row from power-down with the
+The stability figure is the lowest phase margin of three loops: the
+preamp in auto-zero, the current control's vx loop and its reference loop
+(loop gain below one at every frequency, reported as 180 degrees). The
+codes, gating and full-scale benches run the logic in Icarus through
+d_cosim, and the codes bench starts its row from power-down with the
 preamps' input gates discharged. The noise figure is an estimate from
 .noise, input-referred after double sampling, because ngspice has no
-periodic noise analysis.
+periodic noise analysis. At ss_cold the column line falls to 0.268 V at
+full scale, below the 0.3 V that the cascoded load is sized for, although
+the full-scale row is met there.
 
 ## 3 Commands
 
