@@ -3,7 +3,7 @@
 wane-slope is one column of a 10-bit single-slope ADC for an always-on,
 duty-cycled CMOS image sensor on SKY130 at 1.8 V. Two identical PMOS-input
 preamps watch the same ramp and column line. The replica is auto-zeroed at
-a 1:1 mirror and run at 2:1, so it trips n*UT*ln2 (about 33 mV, 70 to 90
+a 1:1 mirror and run at 2:1, so it trips n*UT*ln2 (about 33 mV, 67 to 89
 clocks) before the main one. Until it trips, the main preamp's tail and
 the column's LSB counter are held off. A reset conversion always runs
 ungated, and digital double sampling subtracts it from the signal
@@ -49,11 +49,10 @@ The blocks and their files are listed in the following table.
 ## 2 Results
 
 The figures below come from the schematic (no block is drawn yet), from
-the `signoff run signoff/column.toml` inside `.ci/run` on commit fddee05,
-except the window, which comes from `signoff sim signoff/column.toml
-window --samples 20` on commit 1ceaac2 after its bench was corrected.
-Each figure is the worst over the corners that its row names (tt;
-ss_cold at 1.7 V and -20 C; ff_hot at 1.9 V and 85 C).
+the `signoff run signoff/column.toml` inside `.ci/run` on commit a1eaa2b
+(wall time 10 min 17 s, verdict SIGNOFF OPEN). Each figure is the worst
+over the corners that its row names (tt; ss_cold at 1.7 V and -20 C;
+ff_hot at 1.9 V and 85 C).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
