@@ -7,7 +7,11 @@ wane-slope design notes
 =======================
 
 Each failure met while building the column is kept below with its cause
-and its fix. Figures name the bench and corner that gave them.
+and its fix. Figures name the bench and corner that gave them. Each comes
+from a `signoff sim` run of that bench on the schematic as it stood at that
+step, so figures before a fix can't be reproduced from later commits. The
+figures of the present design are those of the README, from the
+`signoff run` inside `.ci/run` on commit a1eaa2b.
 
 1 Logic in the benches
 ======================
@@ -112,11 +116,23 @@ would allow the cut.
 3.6 vx excursions on a gating step
 ----------------------------------
 
-On a gating step vx moves -52/+61 mV at tt, -14/+49 mV at ss_cold and
--64/+75 mV at ff_hot. Halving the Miller capacitor or doubling the
+On a gating step vx moved -52/+61 mV at tt, -14/+49 mV at ss_cold and
+-64/+75 mV at ff_hot, in runs made while the block was reworked whose
+deck was not kept. Halving the Miller capacitor or doubling the
 follower current cut the excursions by about 30% but took the vx loop's
 phase margin at ff_hot to 50 to 57 degrees, under the 60-degree limit, so
 neither was kept. This stays open.
+
+3.7 Replica oscillating at the ramp top
+---------------------------------------
+
+With the ramp held still at its top, 32 mV above the auto-zero level, the
+replica sits on its own threshold, and in the tail bench it oscillated
+through vx (period about 250 ns, 40 mV on vx). The tail bench now steps
+the ramp only 20 mV. The ramp falls through this point within a few
+clocks in a conversion, and the codes and window rows are met, but no
+bench holds the ramp at the replica's threshold with the whole column.
+This stays open.
 
 4 Comparators
 =============
@@ -213,7 +229,9 @@ of 50 to 85 clocks and 2.2 clocks from the limit.
 
 With the output clamp and the wider second-stage NMOS of 4.2, the window
 bench reads 77.2 clocks at tt, 74.7 at ss_cold and 79.8 at ff_hot without
-mismatch. The 20-seed run has not been repeated since.
+mismatch. Over 20 seeds at each corner it reads 71.0 to 82.8 clocks at tt,
+67.3 to 84.6 at ss_cold and 74.4 to 88.5 at ff_hot (CI run on a1eaa2b),
+inside the design target except at the top of ff_hot.
 
 4.3.1 Main output dip at ungating
 ---------------------------------
