@@ -11,7 +11,10 @@ LOGIC_TB := build/cosim/column_ctrl_tb.vvp
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CODES    := build/signoff/column.sim.codes/spec/codes/tt/run.log
 
-.PHONY: all convert check test signoff clean
+MAGICRC  ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS  := build/layout/preamp.gds build/layout/current_control.gds
+
+.PHONY: all convert check test signoff layout clean
 
 all: $(COSIM) $(LOGIC_TB)
 
@@ -24,6 +27,16 @@ $(LOGIC_TB): $(RTL) tb/column_ctrl_tb.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ $^
 
+# Drawn blocks, from their Magic Tcl scripts
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null > $*.magic.log 2>&1 \
+	    || { tail -20 $*.magic.log; exit 1; }
+	@test -s $@ || { echo "$@ was not written"; tail -20 $(@D)/$*.magic.log; exit 1; }
+
 # Three codes at the typical corner
 convert: $(COSIM)
 	$(SIGNOFF) sim signoff/column.toml codes --corner tt
@@ -33,7 +46,7 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration, whole; SIGNOFF FAIL and ERROR exit non-zero
-signoff: all
+signoff: all layout
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \

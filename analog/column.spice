@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------------
 * Joins the leaf cells. The control inputs are logic levels on vddd; each
 * goes through a kit buffer so the switches see real edges and drive.
-.subckt column vdd vss vddd col ramp pd sample az skew gate_main gate_rep
+.subckt column vdd vss vddd col ramp pd sample precharge az skew gate_main gate_rep
 + cmp_main cmp_rep
 
 * ---------------------------------------------------------------------------
@@ -11,6 +11,7 @@
 * ---------------------------------------------------------------------------
 Xbpd   pd        vss vss vddd vddd pd_b        sky130_fd_sc_hd__buf_2
 Xbsmp  sample    vss vss vddd vddd sample_b    sky130_fd_sc_hd__buf_2
+Xbpre  precharge vss vss vddd vddd precharge_b sky130_fd_sc_hd__buf_2
 Xbaz   az        vss vss vddd vddd az_b        sky130_fd_sc_hd__buf_2
 Xbskew skew      vss vss vddd vddd skew_b      sky130_fd_sc_hd__buf_2
 Xbgm   gate_main vss vss vddd vddd gate_main_b sky130_fd_sc_hd__buf_2
@@ -21,18 +22,19 @@ Xbgr   gate_rep  vss vss vddd vddd gate_rep_b  sky130_fd_sc_hd__buf_2
 * ---------------------------------------------------------------------------
 Xload  col vbn vbc vss col_load
 Xbias  vdd vss pd_b sample_b gate_main_b gate_rep_b vtail_main vtail_rep
-+      vbp_main vbp_rep vbn vbc vx current_control
++      vbp_main vbp_rep vbn vbc vx vxs current_control
 
 * ---------------------------------------------------------------------------
 * Main and replica comparators
 * ---------------------------------------------------------------------------
 * The main preamp keeps its skew switch, tied off, so both carry the same
-* devices and parasitic loads. Both precharge their gates while the tails
-* are sampled.
-Xmain  vdd vss vx ramp col vtail_main az_b sample_b vss    out_main preamp
-Xrep   vdd vss vx ramp col vtail_rep  az_b sample_b skew_b out_rep  preamp
-Xsmain vdd vss vx out_main vbp_main pd_b cmp_main second_stage
-Xsrep  vdd vss vx out_rep  vbp_rep  pd_b cmp_rep  second_stage
+* devices and parasitic loads. Both precharge their gates over the first
+* 35 clocks of tail sampling, so the kick of the precharge release has
+* settled on vx and the load lines before sampling ends.
+Xmain  vdd vss vx ramp col vtail_main az_b precharge_b vss    out_main preamp
+Xrep   vdd vss vx ramp col vtail_rep  az_b precharge_b skew_b out_rep  preamp
+Xsmain vdd vss vxs out_main vbp_main pd_b cmp_main second_stage
+Xsrep  vdd vss vxs out_rep  vbp_rep  pd_b cmp_rep  second_stage
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads
@@ -41,6 +43,7 @@ Xsrep  vdd vss vx out_rep  vbp_rep  pd_b cmp_rep  second_stage
 Cramp  ramp       vss 15f
 Ccol   col        vss 15f
 Cvx    vx         vss 10f
+Cvxs   vxs        vss 10f
 Cvtm   vtail_main vss 5f
 Cvtr   vtail_rep  vss 5f
 Caz    az_b       vss 8f

@@ -2,7 +2,7 @@
 * current_control.spice   constant-gm bias, vx rail, tail sampling and gating
 * ---------------------------------------------------------------------------
 .subckt current_control vdd vss pd sample gate_main gate_rep vtail_main vtail_rep
-+ vbp_main vbp_rep vbn vbc vx
++ vbp_main vbp_rep vbn vbc vx vxs
 
 * ---------------------------------------------------------------------------
 * Control logic
@@ -62,13 +62,10 @@ XRR5 rb4 rb5 vss sky130_fd_pr__res_high_po w=0.35 l=80
 XRR6 rb5 rb6 vss sky130_fd_pr__res_high_po w=0.35 l=80
 XRR7 rb6 rb7 vss sky130_fd_pr__res_high_po w=0.35 l=80
 XRR8 rb7 rs  vss sky130_fd_pr__res_high_po w=0.35 l=80
-Cwrs rs  vss     5f
 
 * power-down clamps
 XRPD1 pg pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XRPD2 nd pd  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-Cwpg  pg vss         5f
-Cwnd  nd vss         5f
 
 * ---------------------------------------------------------------------------
 * Start-up and wake boost
@@ -133,15 +130,12 @@ XBC4  bc3 bn  vss     sky130_fd_pr__res_high_po w=0.35 l=60
 XBN   bn  bn  vss vss sky130_fd_pr__nfet_01v8   w=1    l=4   as=0.29 ad=0.29 ps=2.58 pd=2.58  ; load finger, 1 uA
 XBPD1 vbc pd  vss vss sky130_fd_pr__nfet_01v8   w=0.42 l=1   as=0.12 ad=0.12 ps=1.42 pd=1.42
 XBPD2 bn  pd  vss vss sky130_fd_pr__nfet_01v8   w=0.42 l=1   as=0.12 ad=0.12 ps=1.42 pd=1.42
-Cwbn  bn  vss         5f
 
 * load gate sampled with the tails, so the reference noise stays off the line
 XBSN  bn  smp  vbn vss sky130_fd_pr__nfet_01v8  w=0.42 l=1   as=0.12 ad=0.12 ps=1.42 pd=1.42  ; long, hold leakage
 XBSP  bn  smpb vbn vdd sky130_fd_pr__pfet_01v8  w=0.42 l=1   as=0.12 ad=0.12 ps=1.42 pd=1.42
 XCBN  vbn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                          ; 200 fF hold, 3x the load gate
 XBPD3 vbn pd  vss vss sky130_fd_pr__nfet_01v8   w=0.42 l=1   as=0.12 ad=0.12 ps=1.42 pd=1.42
-Cwvbn vbn vss         10f
-Cwvbc vbc vss         10f
 
 * ---------------------------------------------------------------------------
 * Second-stage load bias, vbp_main and vbp_rep
@@ -161,8 +155,6 @@ XPMU  vbp_main enm  vdd      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0
 XPRN  bp       enr  vbp_rep  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XPRP  bp       enrb vbp_rep  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XPRU  vbp_rep  enr  vdd      vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-Cwbpm vbp_main vss               10f
-Cwbpr vbp_rep  vss               10f
 
 * ---------------------------------------------------------------------------
 * Tail sampling and gating
@@ -174,7 +166,6 @@ Cwbpr vbp_rep  vss               10f
 XTB   nds pg  vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58  ; unit copy, 0.25 uA
 XTN   nds nds vss vss sky130_fd_pr__nfet_01v8 w=1    l=2   as=0.29 ad=0.29 ps=2.58 pd=2.58  ; unit diode
 XTNPD nds pd  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1   as=0.12 ad=0.12 ps=1.42 pd=1.42
-Cwnds nds vss         5f
 
 * tail diode, powered only while sampling
 XTD  td  td   vdd vdd sky130_fd_pr__pfet_01v8 w=4    l=2    as=1.16 ad=1.16 ps=8.58 pd=8.58  ; tail device, 1 uA
@@ -192,7 +183,6 @@ XSMU  vtail_main pdb  vdd        vdd sky130_fd_pr__pfet_01v8    w=0.42 l=1    as
 XCBM  vtail_main plm                 sky130_fd_pr__cap_mim_m3_1 w=12   l=12                                    ; 288 fF, 4x tail gate plus wiring
 XPLMG plm        enm  vss        vss sky130_fd_pr__nfet_01v8    w=1    l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; plate back in a few ns
 XPLMD plm        enmb vd         vss sky130_fd_pr__nfet_01v8    w=1    l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-Cwvtm vtail_main vss                 10f
 
 * replica tail gate, sample switch, C_B and plate driver
 XSRN  td        smp  vtail_rep vss sky130_fd_pr__nfet_01v8    w=0.42 l=1    as=0.12 ad=0.12 ps=1.42 pd=1.42  ; long, hold leakage
@@ -201,7 +191,6 @@ XSRU  vtail_rep pdb  vdd       vdd sky130_fd_pr__pfet_01v8    w=0.42 l=1    as=0
 XCBR  vtail_rep plr                sky130_fd_pr__cap_mim_m3_1 w=12   l=12                                    ; 288 fF, 4x tail gate plus wiring
 XPLRG plr       enr  vss       vss sky130_fd_pr__nfet_01v8    w=1    l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; plate back in a few ns
 XPLRD plr       enrb vd        vss sky130_fd_pr__nfet_01v8    w=1    l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-Cwvtr vtail_rep vss                10f
 
 * ---------------------------------------------------------------------------
 * vx rail, replica stack and flipped-voltage follower
@@ -218,21 +207,46 @@ XXP  xg xg  xa  xa  sky130_fd_pr__pfet_01v8 w=150  l=0.5 nf=30 as=43.5 ad=43.5 p
 XXS1 xg nd  vss vss sky130_fd_pr__nfet_01v8 w=1    l=2         as=0.29 ad=0.29 ps=2.58  pd=2.58   ; 2 units, 0.5 uA
 XXS2 xg nd  vss vss sky130_fd_pr__nfet_01v8 w=1    l=2         as=0.29 ad=0.29 ps=2.58  pd=2.58
 XXPD xg pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1         as=0.12 ad=0.12 ps=1.42  pd=1.42
-Cwxg xg vss         5f
 
 * follower input, a mirror copy at 0.5 uA
-XF1  fd xg vx  vss sky130_fd_pr__nfet_01v8    w=10   l=1   nf=2 as=2.9  ad=2.9  ps=21.16 pd=21.16  ; mirror device
-XFB1 fd pg vdd vdd sky130_fd_pr__pfet_01v8    w=2    l=0.5      as=0.58 ad=0.58 ps=4.58  pd=4.58   ; 2 units, 0.5 uA
-XFB2 fd pg vdd vdd sky130_fd_pr__pfet_01v8    w=2    l=0.5      as=0.58 ad=0.58 ps=4.58  pd=4.58
-XCFD fd vx         sky130_fd_pr__cap_mim_m3_1 w=16   l=16                                          ; 512 fF, 70 deg or more
-XFPD fd pd vss vss sky130_fd_pr__nfet_01v8    w=0.42 l=1        as=0.12 ad=0.12 ps=1.42  pd=1.42
+XF1  fd  xg vx  vss sky130_fd_pr__nfet_01v8    w=10   l=1   nf=2 as=2.9  ad=2.9  ps=21.16 pd=21.16  ; mirror device
+XFB1 fd  pg vdd vdd sky130_fd_pr__pfet_01v8    w=2    l=0.5      as=0.58 ad=0.58 ps=4.58  pd=4.58   ; 2 units, 0.5 uA
+XFB2 fd  pg vdd vdd sky130_fd_pr__pfet_01v8    w=2    l=0.5      as=0.58 ad=0.58 ps=4.58  pd=4.58
+XFPD fd  pd vss vss sky130_fd_pr__nfet_01v8    w=0.42 l=1        as=0.12 ad=0.12 ps=1.42  pd=1.42
+
+* Miller compensation with a nulling resistor
+* The preamps' mirror gates hang on vx through 1/gm of their diodes, which
+* puts a pole-zero doublet near 2 MHz. A plain 512 fF cap left 49 degrees at
+* ff_hot with the preamps at their trip point. 20 kohm in series adds a
+* zero under the doublet.
+XRZ  fd  fz vss     sky130_fd_pr__res_high_po  w=0.35 l=18                                           ; 20 kohm
+XCFD fz  vx         sky130_fd_pr__cap_mim_m3_1 w=26   l=26                                           ; 1.35 pF, 70 deg or more
 
 * shunt sink, gate straight from fd
 * The Miller cap from fd to vx makes the sink answer a load step at once and
-* sets the loop's dominant pole. W/L 1/3 keeps fd above vx at ff_hot, and
-* leaves the sink in triode at ss_cold.
-XSK   vx fd  vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* sets the loop's dominant pole. W/L 2/3 keeps fd 0.3 V above vx at ff_hot,
+* and leaves the sink in triode at ss_cold. W/L 1/3 left vx 10 mV off 16
+* clocks after a tail was ungated at tt, 21 mV at ss_cold.
+XSK   vx fd  vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XXPDV vx pd  vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-Cwvx  vx vss         20f
+
+* ---------------------------------------------------------------------------
+* Second-stage rail vxs, a second follower on the same replica stack
+* ---------------------------------------------------------------------------
+* The second stages switch 1 uA each at a decision. On vx that step moved
+* the mirrors under both preamps and fed back into their decisions, so the
+* stages sit on a rail of their own. The follower runs at twice the vx
+* follower's current, which puts vxs about 25 mV below vx and halves its
+* output resistance at ss_cold, where both sinks are in triode. With vxs at
+* the vx level the codes at ss_cold read 0.3 LSB higher.
+XF2  fds xg vxs vss sky130_fd_pr__nfet_01v8    w=10   l=1   nf=2 as=2.9  ad=2.9  ps=21.16 pd=21.16  ; mirror device at 1 uA
+XFB3 fds pg vdd vdd sky130_fd_pr__pfet_01v8    w=2    l=0.5      as=0.58 ad=0.58 ps=4.58  pd=4.58   ; 4 units, 1 uA
+XFB4 fds pg vdd vdd sky130_fd_pr__pfet_01v8    w=2    l=0.5      as=0.58 ad=0.58 ps=4.58  pd=4.58
+XFB5 fds pg vdd vdd sky130_fd_pr__pfet_01v8    w=2    l=0.5      as=0.58 ad=0.58 ps=4.58  pd=4.58
+XFB6 fds pg vdd vdd sky130_fd_pr__pfet_01v8    w=2    l=0.5      as=0.58 ad=0.58 ps=4.58  pd=4.58
+XFPS fds pd vss vss sky130_fd_pr__nfet_01v8    w=0.42 l=1        as=0.12 ad=0.12 ps=1.42  pd=1.42
+XCFS fds vxs        sky130_fd_pr__cap_mim_m3_1 w=16   l=16                                           ; 512 fF
+XSKS vxs fds vss vss sky130_fd_pr__nfet_01v8   w=2    l=3        as=0.58 ad=0.58 ps=4.58  pd=4.58   ; twice the vx sink
+XXPDS vxs pd vss vss sky130_fd_pr__nfet_01v8   w=1    l=1        as=0.29 ad=0.29 ps=2.58  pd=2.58
 
 .ends current_control

@@ -2,15 +2,6 @@
 * preamp.spice   auto-zeroed PMOS-input preamp with skewed mirror
 * ---------------------------------------------------------------------------
 .subckt preamp vdd vss vx ramp pix vtail az precharge skew out
-Xcore vdd vss vx ramp pix vtail az precharge skew out out preamp_core
-.ends preamp
-
-* ---------------------------------------------------------------------------
-* Core with the auto-zero feedback end brought out
-* ---------------------------------------------------------------------------
-* The stability testbench opens the auto-zero loop between out and fb. The
-* preamp above closes it with a plain connection.
-.subckt preamp_core vdd vss vx ramp pix vtail az precharge skew out fb
 
 * ---------------------------------------------------------------------------
 * Tail and input pair
@@ -20,10 +11,10 @@ XMT   cs    vtail vdd   vdd   sky130_fd_pr__pfet_01v8 w=4   l=2   as=1.16  ad=1.
 
 * W/L 300 keeps the pair in deep weak inversion, so the 2:1 offset is n*UT*ln2
 * n-well on the common source lowers VSG by the body effect
-* 30 fingers share 15 drain and 16 source stripes of 0.29 um, since the drain
-* junction of M2 is the largest load on out
-XM1   diode g1    cs    cs    sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=30 as=23.2 ad=21.75 ps=169.3 pd=158.7
-XM2   out   g2    cs    cs    sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=30 as=23.2 ad=21.75 ps=169.3 pd=158.7
+* drawn as two halves of 15 fingers in a common-centroid quad, each half
+* ending on a drain stripe, so 16 drain and 15 source stripes of 0.29 um
+XM1   diode g1    cs    cs    sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=30 as=21.75 ad=23.2 ps=158.7 pd=169.3
+XM2   out   g2    cs    cs    sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=30 as=21.75 ad=23.2 ps=158.7 pd=169.3
 
 * ---------------------------------------------------------------------------
 * Mirror on vx with switched second leg
@@ -50,7 +41,7 @@ XMS   leg   skew  vx    vss   sky130_fd_pr__nfet_01v8 w=1   l=0.15      as=0.29 
 * ---------------------------------------------------------------------------
 * minimum NMOS switches, one each side, so their injection is common-mode
 XSR   g1    az    diode vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     as=0.122 ad=0.122 ps=1.42  pd=1.42
-XSP   g2    az    fb    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     as=0.122 ad=0.122 ps=1.42  pd=1.42
+XSP   g2    az    out   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     as=0.122 ad=0.122 ps=1.42  pd=1.42
 
 * ---------------------------------------------------------------------------
 * Gate precharge while the tail is sampled
@@ -65,31 +56,18 @@ XSP   g2    az    fb    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     as=0.122
 * long followers still fill 1 pF in 0.2 us, and leave under 0.5 uA each in
 * the mirror when they let go, so vx barely moves
 XQR   vdd   precharge diode vss sky130_fd_pr__nfet_01v8 w=0.42 l=8      as=0.122 ad=0.122 ps=1.42  pd=1.42
-XQP   vdd   precharge fb    vss sky130_fd_pr__nfet_01v8 w=0.42 l=8      as=0.122 ad=0.122 ps=1.42  pd=1.42
+XQP   vdd   precharge out   vss sky130_fd_pr__nfet_01v8 w=0.42 l=8      as=0.122 ad=0.122 ps=1.42  pd=1.42
 
 * sized as the auto-zero switches, and open 100 ns before auto-zero starts,
 * which overwrites their injection
 XPR   g1    precharge diode vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   as=0.122 ad=0.122 ps=1.42  pd=1.42
-XPP   g2    precharge fb    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   as=0.122 ad=0.122 ps=1.42  pd=1.42
+XPP   g2    precharge out   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   as=0.122 ad=0.122 ps=1.42  pd=1.42
 
 * ---------------------------------------------------------------------------
 * Input couplings
 * ---------------------------------------------------------------------------
-* equal MIM couplings near 1 pF, top plate on the gate
-XCR   ramp  g1    sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCP   pix   g2    sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* equal MIM couplings near 1 pF, top plate on the gate, listed first
+XCR   g1    ramp  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCP   g2    pix   sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* ---------------------------------------------------------------------------
-* Estimated wire loads
-* ---------------------------------------------------------------------------
-* gate routes drawn alike, so the two couplings stay matched
-Cg1   g1    vss   4f
-Cg2   g2    vss   4f
-Ccs   cs    vss   3f
-Cd1   diode vss   3f
-Cout  out   vss   3f
-* bottom plates to substrate
-Cbr   ramp  vss   20f
-Cbp   pix   vss   20f
-
-.ends preamp_core
+.ends preamp

@@ -1,31 +1,35 @@
 * ---------------------------------------------------------------------------
 * second_stage.spice   gain stage, level restore and output inverter
 * ---------------------------------------------------------------------------
-.subckt second_stage vdd vss vx in vbp pd out
+.subckt second_stage vdd vss vxs in vbp pd out
 
 * ---------------------------------------------------------------------------
-* Common-source stage on vx
+* Common-source stage on vxs
 * ---------------------------------------------------------------------------
 * W/L 16 trips within 30 mV of the balance level. At full scale the common
 * source of the pair sits only 0.2 V above the mirror at ff_hot, and a trip
 * point 0.15 V above the balance level (W/L 2) put the output-side device in
 * triode at the decision, 30 LSB early.
-XMN   gain  in    vx    vss   sky130_fd_pr__nfet_01v8 w=8    l=0.5      as=2.32  ad=2.32  ps=16.58 pd=16.58
+XMN   gain  in    vxs   vss   sky130_fd_pr__nfet_01v8 w=8    l=0.5      as=2.32  ad=2.32  ps=16.58 pd=16.58
 * load copies the current-control diode, 1 uA
 XMP   gain  vbp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=2    l=2        as=0.58  ad=0.58  ps=4.58  pd=4.58
 
-* Power-down parks the stage output on vx, with the load already off. A clamp
-* to ground would draw current from vx through XMN whenever the input is high.
-XMPD  gain  pd    vx    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     as=0.122 ad=0.122 ps=1.42  pd=1.42
+* Power-down parks the stage output on vxs, with the load already off. A clamp
+* to ground would draw current from vxs through XMN whenever the input is high.
+XMPD  gain  pd    vxs   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     as=0.122 ad=0.122 ps=1.42  pd=1.42
 
 * ---------------------------------------------------------------------------
 * Level restore
 * ---------------------------------------------------------------------------
-* The stage swings from vx to vdd. Its inverse is made on the vx rail, and
-* only PMOS devices see the vx-referred levels, so no device is left half on
-* when the input rests at vx.
-XMIP  gainb gain  vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15     as=0.244 ad=0.244 ps=2.26  pd=2.26
-XMIN  gainb gain  vx    vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.5      as=0.122 ad=0.122 ps=1.42  pd=1.42
+* The stage swings from vxs to vdd. Its inverse is made on the vxs rail, and
+* only PMOS devices see the vxs-referred levels, so no device is left half on
+* when the input rests at vxs.
+* The inverter is long at both ends. Its crossover current flows into vxs
+* and lifts the stage's own source, a positive feedback that at 0.56 uA
+* (W/L 0.84/0.15 over 0.42/0.5) outweighed the rail's follower at the trip
+* point. Near 0.1 uA it is a small hysteresis.
+XMIP  gainb gain  vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=4        as=0.122 ad=0.122 ps=1.42  pd=1.42
+XMIN  gainb gain  vxs   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=2        as=0.122 ad=0.122 ps=1.42  pd=1.42
 
 * cross-coupled NMOS pair is long so the PMOS pull-ups win at every corner.
 * Devices that stand off in power-down are 0.5 um long to keep their leakage

@@ -8,7 +8,7 @@
 // port's most significant bit first, and passes at most 32 bits a port.
 module column_cosim (
     input  logic [14:0] din,
-    output logic [4:0]  row,
+    output logic [5:0]  row,
     output logic [11:0] column_0,
     output logic [11:0] column_1,
     output logic [11:0] column_2
@@ -17,7 +17,7 @@ module column_cosim (
     localparam int Columns = 3;
 
     logic       clk, rst_n, start;
-    logic       pd, sample, az, skew, tx, lap;
+    logic       pd, sample, precharge, az, skew, tx, lap;
     logic [1:0] conv;
     logic [2:0] msb_phase;
     logic [6:0] lsb_phase;
@@ -30,10 +30,10 @@ module column_cosim (
     logic [9:0] code [Columns];
 
     assign {clk, rst_n, start} = din[14:12];
-    assign row = {pd, sample, az, skew, tx};
+    assign row = {pd, sample, precharge, az, skew, tx};
 
     row_timer timer (
-        .clk, .rst_n, .start, .pd, .sample, .az, .skew, .tx, .conv, .lap,
+        .clk, .rst_n, .start, .pd, .sample, .precharge, .az, .skew, .tx, .conv, .lap,
         .msb_phase, .lsb_phase
     );
 

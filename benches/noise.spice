@@ -24,7 +24,7 @@ Rsample sample_s sample 1k
 Vgm     gate_main 0 0
 Vgr     gate_rep  0 0
 Xbias   vdd 0 pd sample gate_main gate_rep vtail_main vtail_rep
-+       vbp_main vbp_rep vbn vbc vx current_control
++       vbp_main vbp_rep vbn vbc vx vxs current_control
 
 * Each sampled gate line is held at its level at the end of sampling, as its
 * capacitor holds it in a row. A line that stays driven is not moved.
@@ -68,8 +68,8 @@ Vskew_main skew_main 0 0
 Vskew_rep  skew_rep  0 {vdd}
 Xmain   vdd 0 vx ramp col vtail_main az precharge skew_main out_main preamp
 Xrep    vdd 0 vx ramp col vtail_rep  az precharge skew_rep  out_rep  preamp
-Xstage_main vdd 0 vx out_main vbp_main pd cmp_main second_stage
-Xstage_rep  vdd 0 vx out_rep  vbp_rep  pd cmp_rep  second_stage
+Xstage_main vdd 0 vxs out_main vbp_main pd cmp_main second_stage
+Xstage_rep  vdd 0 vxs out_rep  vbp_rep  pd cmp_rep  second_stage
 Ccmp_main cmp_main 0 5f
 Ccmp_rep  cmp_rep  0 5f
 
@@ -77,11 +77,11 @@ Ccmp_rep  cmp_rep  0 5f
 * resistors, reached by their hierarchical names. The main pixel-side gate
 * returns to the output through Vtrip, which is set below so that the main
 * second stage sits at its trip point with the input pair near balance.
-Rgate_ramp_main xmain.xcore.g1 xmain.xcore.diode 1e10 noisy=0
-Rgate_pix_main  xmain.xcore.g2 out_trip          1e10 noisy=0
+Rgate_ramp_main xmain.g1 xmain.diode 1e10 noisy=0
+Rgate_pix_main  xmain.g2 out_trip          1e10 noisy=0
 Vtrip           out_trip out_main dc 0
-Rgate_ramp_rep  xrep.xcore.g1  xrep.xcore.diode  1e10 noisy=0
-Rgate_pix_rep   xrep.xcore.g2  out_rep           1e10 noisy=0
+Rgate_ramp_rep  xrep.g1  xrep.diode  1e10 noisy=0
+Rgate_pix_rep   xrep.g2  out_rep           1e10 noisy=0
 
 * ---------------------------------------------------------------------------
 * Noise after double sampling

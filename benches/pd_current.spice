@@ -18,12 +18,15 @@ Vddd   vddd  0 {vddd}
 * ---------------------------------------------------------------------------
 * Row controls
 * ---------------------------------------------------------------------------
-* The column wakes at cycle 0 and samples its tails over cycles 0 to 44, as
-* in a row, and is powered down again at cycle 50.
+* The column wakes at cycle 0 and samples its tails over cycles 0 to 44
+* (precharge over 0 to 34), as in a row, and is powered down again at
+* cycle 50.
 Vpd     pd_s     0 pwl(0 {vddd} {t_edge} {vddd} {t_edge + 0.2n} 0
 + {t_edge + 50*t_clock} 0 {t_edge + 50*t_clock + 0.2n} {vddd})
 Vsample sample_s 0 pwl(0 0 {t_edge} 0 {t_edge + 0.2n} {vddd}
 + {t_edge + 45*t_clock} {vddd} {t_edge + 45*t_clock + 0.2n} 0)
+Vpre    pre_s    0 pwl(0 0 {t_edge} 0 {t_edge + 0.2n} {vddd}
++ {t_edge + 35*t_clock} {vddd} {t_edge + 35*t_clock + 0.2n} 0)
 Vaz     az        0 0
 Vskew   skew      0 0
 Vgm     gate_main 0 0
@@ -32,6 +35,7 @@ Vgr     gate_rep  0 0
 * logic output impedance
 Rpd     pd_s     pd        500
 Rsample sample_s sample    500
+Rpre    pre_s    precharge 500
 
 * ---------------------------------------------------------------------------
 * Ramp
@@ -51,7 +55,7 @@ Vsel   pixel_select 0 pwl(0 0 {t_edge} 0 {t_edge + 1n} {vdd}
 + {t_edge + 50*t_clock} {vdd} {t_edge + 50*t_clock + 1n} 0)
 Xpixel vdd 0 col pixel_reset pixel_tx pixel_select pixel
 
-Xcolumn vdd 0 vddd col ramp pd sample az skew gate_main gate_rep
+Xcolumn vdd 0 vddd col ramp pd sample precharge az skew gate_main gate_rep
 + cmp_main cmp_rep column
 Ccm    cmp_main 0 5f
 Ccr    cmp_rep  0 5f

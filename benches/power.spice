@@ -20,11 +20,13 @@ Vddd   vddd  0 {vddd}
 * ---------------------------------------------------------------------------
 * Row controls on the column's schedule
 * ---------------------------------------------------------------------------
-* pd falls at cycle 0, sample over cycles 0 to 44, az over 50 to 99, skew
-* and the ramp step from cycle 100. No tail is gated.
+* pd falls at cycle 0, sample over cycles 0 to 44, precharge over 0 to 34,
+* az over 50 to 99, skew and the ramp step from cycle 100. No tail is gated.
 Vpd     pd_s     0 pwl(0 {vddd} {t_edge} {vddd} {t_edge + 0.2n} 0)
 Vsample sample_s 0 pwl(0 0 {t_edge} 0 {t_edge + 0.2n} {vddd}
 + {t_edge + 45*t_clock} {vddd} {t_edge + 45*t_clock + 0.2n} 0)
+Vpre    pre_s    0 pwl(0 0 {t_edge} 0 {t_edge + 0.2n} {vddd}
++ {t_edge + 35*t_clock} {vddd} {t_edge + 35*t_clock + 0.2n} 0)
 Vaz     az_s     0 pwl(0 0 {t_edge + 50*t_clock} 0 {t_edge + 50*t_clock + 0.2n} {vddd}
 + {t_edge + 100*t_clock} {vddd} {t_edge + 100*t_clock + 0.2n} 0)
 Vskew   skew_s   0 pwl(0 0 {t_edge + 100*t_clock} 0 {t_edge + 100*t_clock + 0.2n} {vddd})
@@ -34,6 +36,7 @@ Vgr     gate_rep  0 0
 * logic output impedance
 Rpd     pd_s     pd        500
 Rsample sample_s sample    500
+Rpre    pre_s    precharge 500
 Raz     az_s     az        500
 Rskew   skew_s   skew      500
 
@@ -54,7 +57,7 @@ Vtx    pixel_tx     0 0
 Vsel   pixel_select 0 {vdd}
 Xpixel vdd 0 col pixel_reset pixel_tx pixel_select pixel
 
-Xcolumn vdd 0 vddd col ramp pd sample az skew gate_main gate_rep
+Xcolumn vdd 0 vddd col ramp pd sample precharge az skew gate_main gate_rep
 + cmp_main cmp_rep column
 Ccm    cmp_main 0 5f
 Ccr    cmp_rep  0 5f

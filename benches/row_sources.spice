@@ -48,7 +48,7 @@ Cramp  ramp  0 200f
 * Conversion logic, row timer and three column controls in Icarus
 * ---------------------------------------------------------------------------
 * Inputs per column k: tm1_k tm0_k cmp_main_k cmp_rep_k. Outputs: the row
-* timer's pd sample az skew tx, then per column gate_main gate_rep code[9:0].
+* timer's pd sample precharge az skew tx, then per column gate_main gate_rep code[9:0].
 aadc [clk rst_n start
 +     tm1_0 tm0_0 cmp_main_0 cmp_rep_0
 +     tm1_1 tm0_1 cmp_main_1 cmp_rep_1
@@ -63,7 +63,7 @@ alogic [d_clk d_rst_n d_start
 +     d_tm1_0 d_tm0_0 d_cmp_main_0 d_cmp_rep_0
 +     d_tm1_1 d_tm0_1 d_cmp_main_1 d_cmp_rep_1
 +     d_tm1_2 d_tm0_2 d_cmp_main_2 d_cmp_rep_2]
-+    [d_pd d_sample d_az d_skew d_tx
++    [d_pd d_sample d_pre d_az d_skew d_tx
 +     d_gm_0 d_gr_0 d_c0_9 d_c0_8 d_c0_7 d_c0_6 d_c0_5 d_c0_4 d_c0_3 d_c0_2 d_c0_1 d_c0_0
 +     d_gm_1 d_gr_1 d_c1_9 d_c1_8 d_c1_7 d_c1_6 d_c1_5 d_c1_4 d_c1_3 d_c1_2 d_c1_1 d_c1_0
 +     d_gm_2 d_gr_2 d_c2_9 d_c2_8 d_c2_7 d_c2_6 d_c2_5 d_c2_4 d_c2_3 d_c2_2 d_c2_1 d_c2_0]
@@ -71,8 +71,8 @@ alogic [d_clk d_rst_n d_start
 .model column_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/column_cosim.vvp"]
 
 * Switch controls and gates leave the logic as vddd levels with real edges
-adac [d_pd d_sample d_az d_skew d_tx d_gm_0 d_gr_0 d_gm_1 d_gr_1 d_gm_2 d_gr_2]
-+    [pd sample az skew tx_logic gate_main_0 gate_rep_0 gate_main_1 gate_rep_1
+adac [d_pd d_sample d_pre d_az d_skew d_tx d_gm_0 d_gr_0 d_gm_1 d_gr_1 d_gm_2 d_gr_2]
++    [pd sample precharge az skew tx_logic gate_main_0 gate_rep_0 gate_main_1 gate_rep_1
 +     gate_main_2 gate_rep_2] from_logic
 .model from_logic dac_bridge out_low=0 out_high={vddd} t_rise=200p t_fall=200p
 

@@ -15,12 +15,12 @@ Rsm   sample    vdd 1k
 * ---------------------------------------------------------------------------
 * Device under test
 * ---------------------------------------------------------------------------
-Xcc vdd 0 pd sample gate_main gate_rep vtail_main vtail_rep vbp_main vbp_rep vbn vbc vx current_control
+Xcc vdd 0 pd sample gate_main gate_rep vtail_main vtail_rep vbp_main vbp_rep vbn vbc vx vxs current_control
 
 * ---------------------------------------------------------------------------
 * Loads
 * ---------------------------------------------------------------------------
-* preamp tail copies and second-stage load copies, all returning to vx
+* preamp tail copies and second-stage load copies, returning to vx and vxs
 Xtm  tm_d vtail_main vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 Vtm  tm_d tm_r 0
 Xtr  tr_d vtail_rep  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
@@ -30,12 +30,13 @@ Vlm  lm_d lm_r 0
 Xlr  lr_d vbp_rep    vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 Vlr  lr_d lr_r 0
 
-* mirror diodes standing for the preamp and second-stage NMOS at vx
+* mirror diodes standing for the preamp NMOS at vx and the second-stage NMOS at vxs
 Xmtm tm_r tm_r vx 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 as=2.9 ad=2.9 ps=21.16 pd=21.16
 Xmtr tr_r tr_r vx 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 as=2.9 ad=2.9 ps=21.16 pd=21.16
-Xmlm lm_r lm_r vx 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 as=5.8 ad=5.8 ps=42.32 pd=42.32
-Xmlr lr_r lr_r vx 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 as=5.8 ad=5.8 ps=42.32 pd=42.32
+Xmlm lm_r lm_r vxs 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 as=5.8 ad=5.8 ps=42.32 pd=42.32
+Xmlr lr_r lr_r vxs 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 as=5.8 ad=5.8 ps=42.32 pd=42.32
 Cvx  vx 0 100f
+Cvxs vxs 0 100f
 
 * cascoded column load copy on a column line through the source follower
 Xcl1 col  vbc cl_m 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58

@@ -14,16 +14,13 @@ wake: power-down release to ready for auto-zero
 * ---------------------------------------------------------------------------
 * Supplies
 * ---------------------------------------------------------------------------
-* Each preamp has its own supply pin through a sense source. Outside
-* sampling, when the gate precharge is off, it carries only the tail current.
 Vdd    vdd      0        {vdd}
-Vtm    vdd      vdd_main 0
-Vtr    vdd      vdd_rep  0
 
 * ---------------------------------------------------------------------------
 * Row controls
 * ---------------------------------------------------------------------------
-* pd falls at cycle 0 and sample is high over cycles 0 to 44, as in a row.
+* pd falls at cycle 0, sample is high over cycles 0 to 44 and precharge over
+* 0 to 34, as in a row.
 * A second sampling from 2.0 us, with everything settled, gives the tails'
 * final values.
 Vpd     pd_s     0 pwl(0 {vddd} {t_edge} {vddd} {t_edge + 0.2n} 0)
@@ -31,6 +28,10 @@ Vsample sample_s 0 pwl(0 0 {t_edge} 0 {t_edge + 0.2n} {vddd}
 + {t_edge + 45*t_clock} {vddd} {t_edge + 45*t_clock + 0.2n} 0
 + {t_resample} 0 {t_resample + 0.2n} {vddd}
 + {t_resample + 45*t_clock} {vddd} {t_resample + 45*t_clock + 0.2n} 0)
+Vpre    pre_s    0 pwl(0 0 {t_edge} 0 {t_edge + 0.2n} {vddd}
++ {t_edge + 35*t_clock} {vddd} {t_edge + 35*t_clock + 0.2n} 0
++ {t_resample} 0 {t_resample + 0.2n} {vddd}
++ {t_resample + 35*t_clock} {vddd} {t_resample + 35*t_clock + 0.2n} 0)
 Vaz     az        0 0
 Vskew   skew      0 0
 Vgm     gate_main 0 0
@@ -39,6 +40,7 @@ Vgr     gate_rep  0 0
 * switch driver output impedance
 Rpd     pd_s     pd        500
 Rsample sample_s sample    500
+Rpre    pre_s    precharge 500
 
 * ---------------------------------------------------------------------------
 * Ramp and column line
@@ -56,17 +58,18 @@ Ccol   col    0    300f
 * Current control, both comparators and the column load
 * ---------------------------------------------------------------------------
 Xbias  vdd 0 pd sample gate_main gate_rep vtail_main vtail_rep
-+      vbp_main vbp_rep vbn vbc vx current_control
++      vbp_main vbp_rep vbn vbc vx vxs current_control
 Vcol   col    load 0
 Xload  load vbn vbc 0 col_load
 
-Xmain  vdd_main 0 vx ramp col vtail_main az sample 0    out_main preamp
-Xrep   vdd_rep  0 vx ramp col vtail_rep  az sample skew out_rep  preamp
-Xsmain vdd 0 vx out_main vbp_main pd cmp_main second_stage
-Xsrep  vdd 0 vx out_rep  vbp_rep  pd cmp_rep  second_stage
+Xmain  vdd 0 vx ramp col vtail_main az precharge 0    out_main preamp
+Xrep   vdd 0 vx ramp col vtail_rep  az precharge skew out_rep  preamp
+Xsmain vdd 0 vxs out_main vbp_main pd cmp_main second_stage
+Xsrep  vdd 0 vxs out_rep  vbp_rep  pd cmp_rep  second_stage
 
 * column wiring and one logic input on each output
 Cvx    vx         0 10f
+Cvxs   vxs        0 10f
 Cvtm   vtail_main 0 5f
 Cvtr   vtail_rep  0 5f
 Ccm    cmp_main   0 5f
@@ -75,8 +78,15 @@ Ccr    cmp_rep    0 5f
 * ---------------------------------------------------------------------------
 * Current probes
 * ---------------------------------------------------------------------------
-* Copies of the second-stage loads stand in for the stages, which conduct
+* Copies of the tail devices and second-stage loads read each sampled or
+* driven bias line at a fixed drain. The preamps' own supply current also
+* follows their common source, which sits where the gate precharge left the
+* input gates until auto-zero resets them, and the second stages conduct
 * only while their inputs are high.
+Xtm    tm_d vtail_main vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Vtm    tm_d 0 {vdd - 0.25}
+Xtr    tr_d vtail_rep  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Vtr    tr_d 0 {vdd - 0.25}
 Xlm    lm_d vbp_main vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 Vlm    lm_d 0 0.9
 Xlr    lr_d vbp_rep  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58

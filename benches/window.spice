@@ -32,6 +32,8 @@ Vddd   vddd  0 {vddd}
 Vpd    pd     0 pwl(0 {vddd} {t_edge} {vddd} {t_edge + t_slew} 0)
 Vsmp   sample 0 pwl(0 0 {t_edge} 0 {t_edge + t_slew} {vddd}
 + {t_edge + 45*t_clock} {vddd} {t_edge + 45*t_clock + t_slew} 0)
+Vpre   precharge 0 pwl(0 0 {t_edge} 0 {t_edge + t_slew} {vddd}
++ {t_edge + 35*t_clock} {vddd} {t_edge + 35*t_clock + t_slew} 0)
 Vaz    az     0 pwl(0 0 {t_edge + 50*t_clock} 0 {t_edge + 50*t_clock + t_slew} {vddd}
 + {t_edge + 100*t_clock} {vddd} {t_edge + 100*t_clock + t_slew} 0)
 Vskew  skew   0 pwl(0 0 {t_edge + 100*t_clock} 0 {t_edge + 100*t_clock + t_slew} {vddd})
@@ -70,7 +72,7 @@ Xpixel vdd 0 col pixel_reset pixel_tx pixel_select pixel charge={charge} t_expos
 * ---------------------------------------------------------------------------
 * Column under test
 * ---------------------------------------------------------------------------
-Xcolumn vdd 0 vddd col ramp pd sample az skew gate_main gate_rep cmp_main cmp_rep column
+Xcolumn vdd 0 vddd col ramp pd sample precharge az skew gate_main gate_rep cmp_main cmp_rep column
 
 * ---------------------------------------------------------------------------
 * Main tail gating

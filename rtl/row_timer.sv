@@ -9,6 +9,7 @@ module row_timer (
     input  logic       start,
     output logic       pd,
     output logic       sample,
+    output logic       precharge,
     output logic       az,
     output logic       skew,
     output logic       tx,
@@ -20,6 +21,7 @@ module row_timer (
 
     // Row schedule in clock cycles from the row's first clock
     localparam int SampleEnd   = 45;
+    localparam int PrechargeEnd = 35;
     localparam int AzStart     = 50;
     localparam int SkewStart   = 100;
     localparam int ResetStart  = 125;
@@ -72,6 +74,7 @@ module row_timer (
             cycle     <= '0;
             pd        <= 1'b1;
             sample    <= 1'b0;
+            precharge <= 1'b0;
             az        <= 1'b0;
             skew      <= 1'b0;
             tx        <= 1'b0;
@@ -84,6 +87,7 @@ module row_timer (
             cycle  <= next_cycle;
             pd     <= !next_active;
             sample <= next_active && next_cycle < 11'(SampleEnd);
+            precharge <= next_active && next_cycle < 11'(PrechargeEnd);
             az     <= next_active && next_cycle >= 11'(AzStart) && next_cycle < 11'(SkewStart);
             skew   <= next_active && next_cycle >= 11'(SkewStart)
                       && next_cycle < 11'(SignalStart + SignalLength);

@@ -14,7 +14,7 @@ module column_ctrl_tb;
     logic       cmp_main = 1'b1;
     logic       cmp_rep = 1'b1;
 
-    logic       pd, sample, az, skew, tx, lap;
+    logic       pd, sample, precharge, az, skew, tx, lap;
     logic [1:0] conv;
     logic [2:0] msb_phase;
     logic [6:0] lsb_phase;
@@ -26,7 +26,7 @@ module column_ctrl_tb;
     int failures = 0;
 
     row_timer timer (
-        .clk, .rst_n, .start, .pd, .sample, .az, .skew, .tx, .conv, .lap,
+        .clk, .rst_n, .start, .pd, .sample, .precharge, .az, .skew, .tx, .conv, .lap,
         .msb_phase, .lsb_phase
     );
 
@@ -118,9 +118,9 @@ module column_ctrl_tb;
         #1 rst_n = 1'b0;
         #1;
         checks++;
-        if ($isunknown({pd, sample, az, skew, tx, gate_main, gate_rep, code})) begin
+        if ($isunknown({pd, sample, precharge, az, skew, tx, gate_main, gate_rep, code})) begin
             failures++;
-            $display("FAIL reset: unknown output %b", {pd, sample, az, skew, tx, gate_main, gate_rep, code});
+            $display("FAIL reset: unknown output %b", {pd, sample, precharge, az, skew, tx, gate_main, gate_rep, code});
         end
         repeat (3) @(negedge clk);
         rst_n = 1'b1;
