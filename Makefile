@@ -14,7 +14,11 @@ CODES    := build/signoff/column.sim.codes/spec/codes/tt/run.log
 MAGICRC  ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS  := build/layout/preamp.gds build/layout/current_control.gds
 
-.PHONY: all convert check test signoff layout clean
+CROSSINGS := column:wake column:tail column:stability column:startup \
+             column:az_precharge column:pd_current preamp:offsets \
+             current_control:gating_share
+
+.PHONY: all convert check test signoff layout crossings clean
 
 all: $(COSIM) $(LOGIC_TB)
 
@@ -44,6 +48,19 @@ convert: $(COSIM)
 
 test: all
 	$(PYTHON) -m pytest -q tests
+
+# Each block's shortest benches at the crossings of the specification's
+# ranges, once and outside CI; the tables land in build/crossings/
+crossings: all layout
+	@mkdir -p build/crossings
+	@for item in $(CROSSINGS); do \
+	    config=$${item%%:*}; bench=$${item#*:}; \
+	    echo "signoff sim crossings/$$config.toml $$bench"; \
+	    $(SIGNOFF) sim crossings/$$config.toml $$bench > build/crossings/$$bench.log 2>&1 \
+	        || { tail -5 build/crossings/$$bench.log; exit 1; }; \
+	    grep '^row' build/crossings/$$bench.log; \
+	    cp build/signoff/$$config.sim.$$bench/spec/values.csv build/crossings/$$bench.csv; \
+	done
 
 # Every configuration, whole; SIGNOFF FAIL and ERROR exit non-zero
 signoff: all layout

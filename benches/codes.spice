@@ -5,7 +5,11 @@ codes: double-sampled codes at 96, 160 and 224 LSB, gated mode
 .include benches/row_sources.spice
 .include benches/pixel.spice
 .include analog/column.spice
-.option gmin=1e-15
+* 1e15 ohm from every node to ground, 1 fA a volt, gives the diffusion
+* nodes between two off devices a level. Without it the operating point
+* failed at ss_cold and every event pass at t = 0 fell back to a transient
+* solution, so that a codes run took over 30 minutes.
+.option gmin=1e-15 rshunt=1e15
 
 * Photo charge per column, for column steps of 96, 160 and 224 LSB at tt
 .param charge_0 = 0.236f

@@ -5,7 +5,11 @@ dark_codes: double-sampled codes of dark pixels, replica held at its threshold
 .include benches/row_sources.spice
 .include benches/pixel.spice
 .include analog/column.spice
-.option gmin=1e-15
+* 1e15 ohm from every node to ground, 1 fA a volt, gives the diffusion
+* nodes between two off devices a level. Without it the operating point
+* failed at ss_cold and every event pass at t = 0 fell back to a transient
+* solution, so that a codes run took over 30 minutes.
+.option gmin=1e-15 rshunt=1e15
 
 * No photo charge and two small ones, for column steps of about 9 to 25 LSB.
 * The replica's threshold (33 to 44 mV) then lies near the 32 mV ramp top,

@@ -5,7 +5,11 @@ gating: gated minus ungated code for the same photo charge
 .include benches/row_sources.spice
 .include benches/pixel.spice
 .include analog/column.spice
-.option gmin=1e-15
+* 1e15 ohm from every node to ground, 1 fA a volt, gives the diffusion
+* nodes between two off devices a level. Without it the operating point
+* failed at ss_cold and every event pass at t = 0 fell back to a transient
+* solution, so that a codes run took over 30 minutes.
+.option gmin=1e-15 rshunt=1e15
 
 * A step near 100 LSB puts the replica flip below phase 128 and the main
 * flip above it, so the gated count carries into the MSB latch.

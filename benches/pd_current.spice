@@ -4,7 +4,11 @@ pd_current: analog supply current in power-down
 * ---------------------------------------------------------------------------
 .include benches/pixel.spice
 .include analog/column.spice
-.option gmin=1e-15
+* 1e15 ohm from every node to ground, 1 fA a volt, gives the diffusion
+* nodes between two off devices a level. Without it the operating point
+* failed at ss_cold and every event pass at t = 0 fell back to a transient
+* solution, so that a codes run took over 30 minutes.
+.option gmin=1e-15 rshunt=1e15
 
 .param t_edge  = 50.25n
 .param t_clock = 20n

@@ -4,7 +4,11 @@ window: replica flip ahead of the main flip, gated signal conversion
 * ---------------------------------------------------------------------------
 .include benches/pixel.spice
 .include analog/column.spice
-.option gmin=1e-15
+* 1e15 ohm from every node to ground, 1 fA a volt, gives the diffusion
+* nodes between two off devices a level. Without it the operating point
+* failed at ss_cold and every event pass at t = 0 fell back to a transient
+* solution, so that a codes run took over 30 minutes.
+.option gmin=1e-15 rshunt=1e15
 
 * Edge of cycle n at t_edge + n*t_clock, as row_timer counts them
 .param t_edge    = 50.25n
@@ -111,7 +115,7 @@ agateout [d_gate] [gate_main] from_logic
 
 .control
 set num_threads=1
-save col cmp_main cmp_rep vddd
+save col cmp_main cmp_rep gate_main vddd
 * Runs to cycle 600. At ss_cold some mismatch samples transfer the photo
 * charge slowly, and the main flip came as late as cycle 495.
 tran 2n 12.05u
@@ -135,5 +139,7 @@ let window     = (t_main - t_rep) / 20n
 echo "column_step_mv = $&step_mv"
 echo "main_flip_cycle = $&main_cycle"
 echo "window_clocks = $&window"
+echo "arm_time = $&main_from"
+wrdata recovery.txt cmp_main gate_main
 .endc
 .end

@@ -126,3 +126,98 @@ raised the case below. It was run as a short simulation before the fix.
        the auto-zero level and switches tie the gates to them.
      - az_from_power_down row (az_precharge bench, every corner); codes
        bench starts from discharged gates
+
+3 Review of the first landing
+=============================
+
+The landed column was read again against the specification, with short
+runs of single benches and of the codes bench with dark pixels. The cases
+found are listed in the following table, with the second reading's cases
+2 to 4 of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The wake bench read 1.188 us at ss, 1.9 V, -20 C. The end of
+       sampling and precharge dipped vx by 61 mV and rang, and the swing
+       of both second-stage gain nodes reached the shared load line bp.
+     - high
+     - Second stages on a rail of their own (vxs), a damped vx follower,
+       precharge ending at cycle 35, ten clocks before sampling. The
+       schematic then read 0.90 us at all seven corners and crossings.
+       The extracted current control misses the row at ss_cold (its
+       reference settles after sampling ends), which stays open.
+     - wake row, own row wake_high_supply at ss_cold with 1.9 V
+   * - 13
+     - The vx loop was judged with diode stand-ins. With the preamps and
+       second stages at their trip point it had 40 to 42 degrees and its
+       low-frequency gain fell from 46 to 16 dB, because the level
+       restore's crossover current flowed into vx.
+     - high
+     - Loop bench opens each loop in a copy of the netlist under test and
+       probes it with the real blocks in auto-zero, at the trip point
+       and at a rail. Second stages on vxs, restore inverter starved,
+       20 kohm in series with a 1.35 pF Miller cap. 76 degrees or more,
+       extracted.
+     - stability row; own rows rail_settling and replica_chatter
+   * - 14
+     - Nothing failed with the main tail never gated (Vd at 0 or the
+       plate switch open): tail_settling read 0%, the gating row compared
+       equal codes.
+     - high
+     - Own row gated_share (main preamp and second-stage supply while
+       gated, at most 10%, every corner) and the current control's own
+       row gated_tail, with the planted plate fault aimed at it.
+     - gated_share, gated_tail, fault plate_swapped
+   * - 15
+     - Dark pixels (column steps of 12 to 25 LSB) are converted ungated
+       with the replica already tripped, and read -1.22 LSB at tt and
+       -1.33 LSB at ff_hot.
+     - medium
+     - Own row dark_codes at zero charge and two small charges, every
+       corner. The same run holds the replica near its threshold while
+       the ramp stands at its top.
+     - dark_codes, replica_chatter
+   * - 16
+     - The window bench's operating point converged only by ngspice's
+       transient fallback; at ss_cold on the extracted core the codes
+       bench's did too, once for each event pass at t = 0, and timed out.
+     - medium
+     - 1e15 ohm from every node to ground (rshunt) in the whole-column
+       decks, which gives the nodes between two off devices a level.
+     - every whole-column row at ss_cold
+   * - 17
+     - The main output dip after ungating was kept out of the count only
+       by the 16-clock arming mask, with no figure on its length.
+     - medium
+     - The window bench prints the time from ungating to the main
+       output's last return high, every corner and seed, extracted.
+     - own row main_recovery, at most 12 clocks
+   * - 18
+     - Second reading, case 2: a flip delay that depends on the signal.
+     - high
+     - Fixed in the first landing by the preamp output clamp, which holds
+       out at one level before each crossing.
+     - full_scale row
+   * - 19
+     - Second reading, case 3: nothing fails if the main tail is never
+       gated.
+     - high
+     - As finding 14.
+     - gated_share, gated_tail
+   * - 20
+     - Second reading, case 4: the TM=10 window report reads about
+       64 + code + 2 in the dark, and a replica stuck tripped reads as a
+       healthy one.
+     - medium
+     - A reserved report value when the replica is tripped at the first
+       signal clock, and a stated minimum pixel step for the screen. Not
+       built yet, listed as open.
+     - window report bench (open)

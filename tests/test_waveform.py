@@ -158,3 +158,42 @@ def test_settled_error_bad_input(at_time, window):
     time = np.linspace(0, 1e-6, 101)
     with pytest.raises(ValueError):
         settled_error_pct(time, np.ones_like(time), at_time, window)
+
+
+# ---------------------------------------------------------------------------
+# Main recovery after ungating
+# ---------------------------------------------------------------------------
+from wane_slope.waveform import recovery_clocks  # noqa: E402
+
+
+def _recovery_case(dip_from, dip_to):
+    time = np.linspace(0, 2e-6, 20001)
+    gate = np.where(time < 0.5e-6, 1.8, 0.0)
+    main = np.full_like(time, 1.8)
+    main[(time > dip_from) & (time < dip_to)] = 0.0
+    return time, main, gate
+
+
+def test_recovery_reads_the_dip_end_from_ungating():
+    time, main, gate = _recovery_case(0.55e-6, 0.66e-6)
+    assert recovery_clocks(time, main, gate, 20e-9, 0.9, 0.5e-6 + 320e-9) == pytest.approx(8.0, abs=0.02)
+
+
+def test_recovery_without_dip_is_zero():
+    time, main, gate = _recovery_case(1.5e-6, 1.6e-6)
+    assert recovery_clocks(time, main, gate, 20e-9, 0.9, 0.82e-6) == 0.0
+
+
+def test_recovery_takes_the_last_of_two_dips():
+    time, main, gate = _recovery_case(0.55e-6, 0.56e-6)
+    main[(time > 0.70e-6) & (time < 0.74e-6)] = 0.0
+    assert recovery_clocks(time, main, gate, 20e-9, 0.9, 0.82e-6) == pytest.approx(12.0, abs=0.02)
+
+
+def test_recovery_fails_when_still_low_or_never_ungated():
+    time, main, gate = _recovery_case(0.55e-6, 0.95e-6)
+    with pytest.raises(ValueError, match="still low"):
+        recovery_clocks(time, main, gate, 20e-9, 0.9, 0.82e-6)
+    time, main, gate = _recovery_case(0.55e-6, 0.66e-6)
+    with pytest.raises(ValueError, match="never falls"):
+        recovery_clocks(time, main, np.full_like(time, 1.8), 20e-9, 0.9, 0.82e-6)

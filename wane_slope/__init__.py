@@ -4,6 +4,7 @@
 from wane_slope.codes import code_error, dnl_inl, ideal_code, Linearity
 from wane_slope.waveform import (
     crossing_times,
+    recovery_clocks,
     settled_error_pct,
     settling_time,
     window_clocks,
@@ -17,6 +18,7 @@ __all__ = [
     "dnl_inl",
     "ideal_code",
     "read_wrdata",
+    "recovery_clocks",
     "settled_error_pct",
     "settling_time",
     "window_clocks",

@@ -51,6 +51,32 @@ def window_clocks(time, cmp_rep, cmp_main, clock_period, level):
     return (main - replica) / clock_period
 
 
+def recovery_clocks(time, cmp_main, gate_main, clock_period, level, until):
+    """Clocks from ungating to the main output's last return high before until.
+
+    Ungating is the first falling edge of gate_main. The main output may dip
+    while its tail recovers. The result is the time from ungating to the
+    last rising edge of cmp_main before until, or 0 when cmp_main stays high
+    over that span. A cmp_main that is still low at until fails.
+    """
+    clock_period = positive_number(clock_period, "clock_period")
+    until = finite_number(until, "until")
+    time, cmp_main = waveform(time, cmp_main, "cmp_main")
+    ungated = crossing_times(time, gate_main, level, "falling")
+    if ungated.size == 0:
+        raise ValueError("gate_main never falls, so the main tail is never ungated")
+    start = ungated[0]
+    if until <= start:
+        raise ValueError("until must come after ungating")
+    if np.interp(until, time, cmp_main) < level:
+        raise ValueError("cmp_main is still low when the stop is armed")
+    rising = crossing_times(time, cmp_main, level, "rising")
+    rising = rising[(rising > start) & (rising < until)]
+    if rising.size == 0:
+        return 0.0
+    return (rising[-1] - start) / clock_period
+
+
 def settling_time(time, values, final, tolerance_fraction, start):
     """Time from start until values stays within final*(1 +- tolerance).
 
