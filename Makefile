@@ -49,17 +49,23 @@ convert: $(COSIM)
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# Each block's shortest benches at the crossings of the specification's
-# ranges, once and outside CI; the tables land in build/crossings/
+# Each block's shortest benches once at the crossings of the specification's
+# ranges, outside CI. Missed rows are recorded in build/crossings/rows.txt
+# like met ones; a run that prints no row stops the target.
+CROSSING_CORNERS := ss_cold ff_hot_low ss_cold_high ss_cold_rc_low ff_hot_rc_high
+
 crossings: all layout
 	@mkdir -p build/crossings
+	@rm -f build/crossings/rows.txt
 	@for item in $(CROSSINGS); do \
 	    config=$${item%%:*}; bench=$${item#*:}; \
-	    echo "signoff sim crossings/$$config.toml $$bench"; \
-	    $(SIGNOFF) sim crossings/$$config.toml $$bench > build/crossings/$$bench.log 2>&1 \
-	        || { tail -5 build/crossings/$$bench.log; exit 1; }; \
-	    grep '^row' build/crossings/$$bench.log; \
-	    cp build/signoff/$$config.sim.$$bench/spec/values.csv build/crossings/$$bench.csv; \
+	    for corner in $(CROSSING_CORNERS); do \
+	        echo "signoff sim crossings/$$config.toml $$bench --corner $$corner"; \
+	        $(SIGNOFF) sim crossings/$$config.toml $$bench --corner $$corner --samples 0 \
+	            > build/crossings/$$bench.$$corner.log 2>&1; \
+	        grep '^row' build/crossings/$$bench.$$corner.log | tee -a build/crossings/rows.txt \
+	            || { tail -5 build/crossings/$$bench.$$corner.log; exit 1; }; \
+	    done; \
 	done
 
 # Every configuration, whole; SIGNOFF FAIL and ERROR exit non-zero

@@ -277,3 +277,111 @@ and the follower's 26 kohm output resistance turned it into line noise of
 about 240 uV after double sampling. The load's gate is now sampled on a
 200 fF MIM capacitor with the tails and held through the row. The hold
 drifts 0.05% over 5 us at ff_hot (about 33 uV on the line).
+
+6 Rails, loops and the drawn core
+=================================
+
+The figures in this section come from `signoff sim` runs of single benches
+made while the circuit was changed, on the schematic unless extracted is
+stated. Section 6.9 names its own run.
+
+6.1 Level restore pulling vx at the trip point
+----------------------------------------------
+
+The loop bench with the real preamps and second stages held at their trip
+point read 40 degrees at tt and 42 at ff_hot for the vx loop, against 66
+to 70 in auto-zero, and its low-frequency gain fell from 46 to 16 dB. At
+the trip point the level restore's inverter passed 0.56 uA of crossover
+current into vx, and that current rose with the gain node, so vx saw a
+strong negative conductance. A larger Miller cap, a nulling resistor or a
+load cap on vx did not lift the trip-point margin above 42 degrees while
+the second stages sat on vx. The second stages now sit on a rail of their
+own, vxs, from a second follower on the same replica stack, and the vx
+loop reads 76 degrees or more at every state and corner (extracted).
+
+6.2 Positive feedback through vxs
+---------------------------------
+
+On vxs the same crossover current lifted the stage's own source, a
+positive feedback that outweighed the rail's follower at the trip point
+(loop gain of the vxs follower under one at every frequency). Codes read
++0.33 to +1.26 LSB at tt. The inverter is now long at both ends (W/L
+0.42/4 over 0.42/2), its crossover current is near 0.1 uA, and the codes
+read -0.33 to +0.32 LSB at tt.
+
+6.3 Codes at ss_cold with the separate rail
+-------------------------------------------
+
+With vxs from a follower at 0.5 uA the codes read +0.96 to +1.63 LSB at
+ss_cold, against +0.06 to +0.71 LSB with the second stages back on vx.
+At ss_cold both rails sit near 60 mV, their sinks are in triode, and vxs
+moved with each second stage's 1 uA more than vx did. The vxs follower
+now runs at 1 uA with a sink of W/L 2/3, which also puts vxs about 25 mV
+below vx. With vxs matched to vx the codes read 0.3 LSB higher. The vx
+sink was widened to W/L 2/3 as well (section 6.5), and the codes then
+read -0.43 to +0.71 LSB over the three corners.
+
+6.4 Window at ff_hot
+--------------------
+
+The separate rail moved the ff_hot window up by 3.5 clocks without
+mismatch (79.8 to 83.3). A stronger output clamp (W/L 2) brought it back
+to 79.6 but read +3.6 to +4.1 LSB at ss_cold, and a weaker one (W/L 0.42)
+raised it to 85.9, so the W/L 1 clamp stays. The extracted window reads
+73.8 to 92.8 clocks over 20 seeds a corner, 3.2 clocks under the limit at
+ff_hot.
+
+6.5 vx after a gating step
+--------------------------
+
+With the 1.35 pF Miller cap the vx follower took 320 ns to come within
+10 mV after the main tail was ungated at tt (21 mV at ss_cold), because
+fd had to move 65 mV through the cap. A sink of W/L 2/3 halves that move:
+0.5 mV at tt and 2.7 mV at ff_hot, 11.7 mV at ss_cold on the schematic
+and 15.7 mV extracted. ss_cold stays over its own 10 mV row.
+
+6.6 Wake at ss_cold with the second stages on vxs
+-------------------------------------------------
+
+With the starved inverter the wake bench read 1.03 us at ss_cold. The
+precharge release at the end of sampling flipped both second stages,
+whose gain nodes swung 1.5 V and pulled the shared load line bp through
+the loads' gate capacitance. A bp reservoir of 800 fF read 1.026 us. The
+precharge now ends at cycle 35, ten clocks before sampling, and the kick
+has settled when sampling ends (0.90 us at all seven corners). The wake
+bench first read the tails through the preamps' supply, which also
+follows their common source, left wherever the precharge put the gates
+until auto-zero. It now reads copies of the tail device at a fixed drain.
+
+6.7 Extracted reference at ss_cold
+----------------------------------
+
+On the extracted current control the wake row reads 1.95 us at ss_cold.
+The reference's gate line is still 2.3 mV off when sampling ends, and
+the sampled tails and column-load gate keep that error (6%) until the
+next sampling. The parasitic capacitance of the drawn block is the cause:
+with all of it removed from a copy of the extracted netlist the row reads
+0.90 us, while removing any half of it, or only the capacitance on the
+reference's own nets, leaves it over 1 us. A smaller boost timer (6x6)
+gave 1.07 us, and ideal rails in place of vx and vxs gave 1.95 us. This
+stays open in signoff/pending.
+
+6.8 Operating point at ss_cold
+------------------------------
+
+On the extracted core the codes bench at ss_cold did not finish within 30
+minutes. Its operating point failed, and each event pass of the logic at
+t = 0 fell back to a transient solution (29 of them in the first 4 us).
+The nodes between two off devices, such as the preamp's unused mirror
+leg and the tail switch's source, have no DC path at -20 C. The
+whole-column decks add 1e15 ohm from every node to ground, and the
+operating point then converges by gmin stepping.
+
+6.9 Offsets bench
+-----------------
+
+The first offsets run read main residual offsets of +2.3 to +5.8 mV at
+ss_cold. The bench's vx stack was still settling when auto-zero ended,
+and the bench compared the output with its level at that moment. It now
+compares the output against vx, and reads -0.24 to +1.20 mV over three
+corners and 20 seeds (extracted).

@@ -3,13 +3,14 @@
 wane-slope is one column of a 10-bit single-slope ADC for an always-on,
 duty-cycled CMOS image sensor on SKY130 at 1.8 V. Two identical PMOS-input
 preamps watch the same ramp and column line. The replica is auto-zeroed at
-a 1:1 mirror and run at 2:1, so it trips n*UT*ln2 (about 33 mV, 67 to 89
-clocks) before the main one. Until it trips, the main preamp's tail and
+a 1:1 mirror and run at 2:1, so it trips n*UT*ln2 (about 33 mV at the
+gates, 74 to 93 clocks with its delays) before the main one. Until it trips, the main preamp's tail and
 the column's LSB counter are held off. A reset conversion always runs
 ungated, and digital double sampling subtracts it from the signal
 conversion. The analog blocks are hand-written SPICE on pfet_01v8,
 nfet_01v8, cap_mim_m3_1 and res_high_po, and the conversion control is
-synthesisable SystemVerilog.
+synthesisable SystemVerilog. The preamp and the current control are drawn
+in Magic from the kit's device generators and simulated after extraction.
 
 ## 1 Block diagram
 
@@ -26,9 +27,9 @@ synthesisable SystemVerilog.
                       second_stage       second_stage
                             | cmp_main         | cmp_rep
    current_control          v                  v
-   (constant-gm, C_B   +-------------------------------+
+   (constant-gm, C_B,  +-------------------------------+
     tail sampling,     | column_ctrl: 3-bit MSB latch, |--> code[9:0]
-    gating, vx)  <-----| 7-bit LSB counter, CDS        |<-- TM[1:0]
+    gating, vx, vxs) <-| 7-bit LSB counter, CDS        |<-- TM[1:0]
        gate_main/rep   +-------------------------------+
                        | row_timer (global, 50 MHz)    |
                        +-------------------------------+
@@ -36,15 +37,22 @@ synthesisable SystemVerilog.
 
 The blocks and their files are listed in the following table.
 
-| Block | File |
-|---|---|
-| Column load, cascoded NMOS sink | analog/col_load.spice |
-| Preamp, main and replica | analog/preamp.spice |
-| Current control | analog/current_control.spice |
-| Second stage, restore and inverter | analog/second_stage.spice |
-| Column, joining the blocks | analog/column.spice |
-| Conversion control | rtl/column_ctrl.sv |
-| Row timing | rtl/row_timer.sv |
+| Block | File | Layout |
+|---|---|---|
+| Column load, cascoded NMOS sink | analog/col_load.spice | schematic |
+| Preamp, main and replica | analog/preamp.spice | layout/preamp.tcl, 3102 um2 |
+| Current control | analog/current_control.spice | layout/current_control.tcl, 12248 um2 |
+| Second stage, restore and inverter | analog/second_stage.spice | schematic |
+| Column, joining the blocks | analog/column.spice | |
+| Conversion control | rtl/column_ctrl.sv | |
+| Row timing | rtl/row_timer.sv | |
+
+The preamps' mirrors return to vx, and the second stages to vxs, a second
+follower on the same replica stack, so that a second stage switching its
+1 uA at a decision does not move the mirrors under both preamps. The
+preamps precharge their input gates over cycles 0 to 34 of a row, from
+row_timer's precharge output, and the tails are sampled over cycles 0 to
+44. The areas are the signoff figure CELL.area_um2.
 
 ## 2 Results
 
@@ -93,8 +101,10 @@ It converts three pixel levels at the typical corner and prints their
 codes as a table.
 
     make            # logic images for d_cosim and the logic bench
+    make layout     # GDS of the drawn blocks in build/layout/, from Magic
     make convert    # three codes at tt
     make check      # pytest, then signoff run on signoff/*.toml
+    make crossings  # short benches at the range crossings, outside CI
 
 .ci/run installs the Python packages it uses (numpy, scipy, pytest), runs
 `make check`, prints the open items of signoff/pending and its own wall
@@ -103,9 +113,14 @@ time, and fails on SIGNOFF FAIL or SIGNOFF ERROR.
 ## 4 Sign-off
 
 The project needs the machine's sign-off command, `signoff`, with ngspice
-(with d_cosim), Icarus Verilog and Python 3 on the path. signoff/column.toml
-includes an exact copy of the specification's limits
-(signoff/column.limits.toml). The last line of `signoff run` is the
+(with d_cosim), Icarus Verilog, Magic, Netgen, KLayout and Python 3 on the
+path. signoff/column.toml includes an exact copy of the specification's
+limits (signoff/column.limits.toml), and signoff/preamp.toml and
+signoff/current_control.toml, of kind analog, include the copies of their
+own limit files, hold the drawn blocks' DRC, LVS and extraction, one row
+on each block alone and the planted layout faults. The configurations in
+crossings/ add the crossings of the supply, temperature and passive
+ranges, and are run only by `make crossings`. The last line of `signoff run` is the
 verdict, and only SIGNOFF PASS is signed off. Until every row is met the
 verdict is SIGNOFF OPEN, and signoff/pending lists each row not met yet,
 with its best figure, and each part of the specification not built yet.
