@@ -50,8 +50,8 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 # Each block's shortest benches once at the crossings of the specification's
-# ranges, outside CI. Missed rows are recorded in build/crossings/rows.txt
-# like met ones; a run that prints no row stops the target.
+# ranges, outside CI. Figures and rows, missed ones too, are recorded in
+# build/crossings/rows.txt; a run that prints neither stops the target.
 CROSSING_CORNERS := ss_cold ff_hot_low ss_cold_high ss_cold_rc_low ff_hot_rc_high
 
 crossings: all layout
@@ -63,8 +63,9 @@ crossings: all layout
 	        echo "signoff sim crossings/$$config.toml $$bench --corner $$corner"; \
 	        $(SIGNOFF) sim crossings/$$config.toml $$bench --corner $$corner --samples 0 \
 	            > build/crossings/$$bench.$$corner.log 2>&1; \
-	        grep '^row' build/crossings/$$bench.$$corner.log | tee -a build/crossings/rows.txt \
-	            || { tail -5 build/crossings/$$bench.$$corner.log; exit 1; }; \
+	        grep -E "^(row |$$bench )" build/crossings/$$bench.$$corner.log \
+	            > build/crossings/last.txt || { tail -5 build/crossings/$$bench.$$corner.log; exit 1; }; \
+	        cat build/crossings/last.txt | tee -a build/crossings/rows.txt; \
 	    done; \
 	done
 

@@ -244,6 +244,10 @@ its tail recovered from gating, and the window bench took that dip as the
 main flip. column_ctrl never counts such a dip, because it arms the stop
 only 16 clocks after ungating and after two high reads. The window bench
 now takes the main flip as the logic does, from 16 clocks after ungating.
+With the second stages on their own rail (section 6.1) the dip is gone.
+The window bench now prints the time from ungating to the main output's
+last return high, and it reads 0 clocks in all 60 samples on the
+extracted core (CI run on commit 59063ab).
 
 4.4 Code offset from the column read at fixed times
 ---------------------------------------------------
@@ -385,3 +389,36 @@ ss_cold. The bench's vx stack was still settling when auto-zero ended,
 and the bench compared the output with its level at that moment. It now
 compares the output against vx, and reads -0.24 to +1.20 mV over three
 corners and 20 seeds (extracted).
+
+7 Crossings of the ranges
+=========================
+
+Each block's shortest benches were run once at ss_cold and at the four
+crossings of the specification's ranges, on the extracted preamp and
+current control, by `make crossings` on the tree of commit 59063ab. The
+crossings are ff_hot_low (ff, 1.7 V, 85 C), ss_cold_high (ss, 1.9 V,
+-20 C, passives high), ss_cold_rc_low (ss, 1.7 V, -20 C, passives low) and
+ff_hot_rc_high (ff, 1.9 V, 85 C, passives high). The results are listed in
+the following table, with misses in capitals.
+
+==================  =========  ==========  ============  ==============  ==============
+Row (unit)          ss_cold    ff_hot_low  ss_cold_high  ss_cold_rc_low  ff_hot_rc_high
+==================  =========  ==========  ============  ==============  ==============
+wake (us)           MISS 1.950 0.906       MISS 1.291    0.915           0.909
+tail_settling (%)   0.38       0.01        0.34          0.08            0.12
+gated_share (%)     0.67       1.42        0.45          1.79            0.59
+rail_settling (mV)  MISS 15.7  MISS 12.7   MISS 11.6     MISS 11.4       MISS 17.9
+stability (deg)     85.8       80.5        83.5          86.4            84.8
+tail_headroom (V)   0.189      0.230       0.195         0.188           0.235
+startup (us)        1.96       1.56        1.73          1.67            1.60
+az_from_pd (mV)     1.09       -0.12       -0.39         0.23            0.09
+pd_current (nA)     0.30       0.78        0.32          0.42            0.74
+replica offset (mV) 39.96      40.80       39.80         41.37           39.95
+main offset (mV)    0.47       -0.12       0.32          -0.12           -0.08
+gated_tail (%)      0.97       2.32        0.60          3.06            0.80
+==================  =========  ==========  ============  ==============  ==============
+
+No block stops working at a crossing. The wake row misses at ss_cold and
+at ss, 1.9 V, -20 C (section 6.7), and the rail settling row misses at
+every one of these corners (section 6.5). Both stand in signoff/pending.
+The offsets are single runs without mismatch.

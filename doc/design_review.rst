@@ -199,7 +199,8 @@ found are listed in the following table, with the second reading's cases
      - medium
      - The window bench prints the time from ungating to the main
        output's last return high, every corner and seed, extracted.
-     - own row main_recovery, at most 12 clocks
+     - own row main_recovery, at most 12 clocks (reads 0 in every seed
+       since the second stages left vx)
    * - 18
      - Second reading, case 2: a flip delay that depends on the signal.
      - high

@@ -56,41 +56,58 @@ row_timer's precharge output, and the tails are sampled over cycles 0 to
 
 ## 2 Results
 
-The figures below come from the schematic (no block is drawn yet), from
-the `signoff run signoff/column.toml` inside `.ci/run` on commit a1eaa2b
-(wall time 10 min 17 s, verdict SIGNOFF OPEN). Each figure is the worst
-over the corners that its row names (tt; ss_cold at 1.7 V and -20 C;
-ff_hot at 1.9 V and 85 C).
+The figures below come from the `signoff run` of every configuration
+inside `.ci/run`, on a clean clone of commit 59063ab with an empty HOME
+(wall time 14 min 42 s; verdicts SIGNOFF OPEN for the column, SIGNOFF PASS
+for the preamp and the current control). Every column bench simulates the
+extracted preamp and current control, with the second stage and the
+column load as schematics. Each figure is the worst over the corners that
+its row names (tt; ss_cold at 1.7 V and -20 C; ff_hot at 1.9 V and 85 C),
+and over 20 mismatch seeds a corner where the row says so.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| column_tt and codes at 96, 160, 224 LSB (LSB) | within 2 | +0.40, +0.38, -0.17 | +0.55, -0.01, -0.53 | +0.72, +0.85, +0.74 | met |
+| column_tt and codes at 96, 160, 224 LSB (LSB) | within 2 | -0.06 to +0.43 | +0.18 to +0.76 | +0.24 to +0.61 | met |
 | gating, gated minus ungated code (LSB) | within 1 | 0 | | | met |
-| window, 20 seeds a corner (clocks) | 32 to 96 | 71.0 to 82.8 | 67.3 to 84.6 | 74.4 to 88.5 | met |
-| tail_settling (%) | within 2 | -0.26 | -0.31 | -0.08 | met |
-| wake (us) | at most 1 | 0.937 | 0.970 | 0.907 | met |
-| startup (us) | at most 5 | 1.40 | 1.66 | 1.35 | met |
-| stability, every loop (deg) | at least 60 | 81.6 | 87.2 | 71.3 | met |
-| noise, after double sampling, .noise estimate (uV) | at most 300 | 163.8 at 27 C, 172.8 at 85 C | | | met; stretch 150 missed |
-| power, all blocks on (uW) | at most 25 | 18.7 | | | met |
-| pd_current (nA) | at most 50 | | | 0.57 | met |
-| tail_headroom, own row (V) | at least 0.15 | 0.215 | 0.186 | 0.236 | met |
-| full_scale at 960 LSB, own row (LSB) | within 2 | -0.08 | +0.84 | +0.31 | met |
-| az_from_power_down, own row (mV) | within 5 | 0.012 | 0.215 | 0.006 | met |
+| window, 20 seeds a corner (clocks) | 32 to 96 | 74.3 to 87.2 | 72.3 to 87.8 | 83.4 to 92.8 | met |
+| tail_settling (%) | within 2 | -0.02 | +0.38 | -0.11 | met |
+| wake (us) | at most 1 | 0.912 | 1.950 | 0.910 | missed at ss_cold, open |
+| startup (us) | at most 5 | 1.58 | 1.96 | 1.43 | met |
+| stability, every loop (deg) | at least 60 | 79.6 | 85.8 | 76.2 | met |
+| noise, after double sampling, .noise estimate (uV) | at most 300 | 169.5 at 27 C, 174.3 at 85 C | | | met; stretch 150 missed |
+| power, all blocks on (uW) | at most 25 | 20.4 | | | met |
+| pd_current (nA) | at most 50 | | | 0.82 | met |
+| tail_headroom, own row (V) | at least 0.15 | 0.217 | 0.189 | 0.240 | met |
+| full_scale at 960 LSB, own row (LSB) | within 2 | +0.64 | +1.13 | +1.30 | met |
+| az_from_power_down, own row (mV) | within 5 | -0.08 | +1.09 | 0.00 | met |
+| dark_codes, 9 to 25 LSB, own row (LSB) | within 2 | -1.16 to -0.03 | -0.03 to +0.15 | -1.26 to -0.03 | met |
+| replica_chatter, releases in the ramp holds, own row | at most 0 | 0 | 0 | 0 | met |
+| gated_share, main channel while gated, own row (%) | at most 10 | 1.09 | 0.67 | 1.72 | met |
+| rail_settling, vx and vxs, own row (mV) | within 10 | 8.8 | 15.7 | 5.5 | missed at ss_cold, open |
+| wake_high_supply, ss at 1.9 V and -20 C, own row (us) | at most 1 | | 1.291 | | missed, open |
+| main_recovery, dip after ungating, 20 seeds, own row (clocks) | at most 12 | 0 | 0 | 0 | met |
+| preamp replica_offset, 20 seeds, block row (mV) | 25 to 45 | 37.9 to 41.5 | 37.4 to 41.9 | 39.9 to 42.9 | met |
+| preamp main_offset, 20 seeds, block row (mV) | within 2 | -0.19 to +0.22 | -0.02 to +1.20 | -0.24 to -0.14 | met |
+| current_control gated_tail, block row (%) | at most 10 | 1.78 | 0.97 | 2.84 | met |
 | dnl, inl, model_agreement, toggle_cut | | | | | model not built |
 | logic_bench, logic_checks, logic_reset | | | | | not built |
 | flow_setup, flow_hold, flow_routing | | | | | not built |
 
-The stability figure is the lowest phase margin of three loops: the
-preamp in auto-zero, the current control's vx loop and its reference loop
-(loop gain below one at every frequency, reported as 180 degrees). The
-codes, gating and full-scale benches run the logic in Icarus through
-d_cosim, and the codes bench starts its row from power-down with the
-preamps' input gates discharged. The noise figure is an estimate from
-.noise, input-referred after double sampling, because ngspice has no
-periodic noise analysis. At ss_cold the column line falls to 0.268 V at
-full scale, below the 0.3 V that the cascoded load is sized for, although
-the full-scale row is met there.
+Both drawn blocks pass DRC (the kit's KLayout deck and Magic's full
+rules) and LVS, and their planted faults (a replica mirror that never
+leaves 1:1, a crossed pair finger, a C_B plate driven the wrong way) are
+each caught. The preamp measures 3102 um2 and the current control
+12248 um2. The stability figure is the lowest phase margin of the
+auto-zero loop, the vx and vxs rails in auto-zero, at the trip point and
+at a rail, and the reference loop (loop gain below one at every
+frequency, reported as 180 degrees), each opened at one device in a copy
+of the netlist under test with the real preamps and second stages as
+loads. The noise figure is an estimate from .noise, input-referred after
+double sampling, because ngspice has no periodic noise analysis. The wake
+and rail settling rows are missed on the extracted core at ss_cold, and
+signoff/pending gives their figures and the attempts made. The runs at the
+crossings of the ranges (`make crossings`) are tabulated in the design
+notes.
 
 ## 3 Commands
 
