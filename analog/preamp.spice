@@ -54,11 +54,12 @@ XSP   g2    az    out   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     as=0.122
 * wake is sunk as well.
 
 * long followers still fill 1 pF in 0.2 us, and leave under 0.5 uA each in
-* the mirror when they let go, so vx barely moves
+* the mirror when they let go. The release still kicks vx, so the precharge
+* ends ten clocks before the tails' sampling does.
 XQR   vdd   precharge diode vss sky130_fd_pr__nfet_01v8 w=0.42 l=8      as=0.122 ad=0.122 ps=1.42  pd=1.42
 XQP   vdd   precharge out   vss sky130_fd_pr__nfet_01v8 w=0.42 l=8      as=0.122 ad=0.122 ps=1.42  pd=1.42
 
-* sized as the auto-zero switches, and open 100 ns before auto-zero starts,
+* sized as the auto-zero switches, and open 300 ns before auto-zero starts,
 * which overwrites their injection
 XPR   g1    precharge diode vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   as=0.122 ad=0.122 ps=1.42  pd=1.42
 XPP   g2    precharge out   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   as=0.122 ad=0.122 ps=1.42  pd=1.42

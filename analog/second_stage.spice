@@ -27,7 +27,8 @@ XMPD  gain  pd    vxs   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     as=0.122
 * The inverter is long at both ends. Its crossover current flows into vxs
 * and lifts the stage's own source, a positive feedback that at 0.56 uA
 * (W/L 0.84/0.15 over 0.42/0.5) outweighed the rail's follower at the trip
-* point. Near 0.1 uA it is a small hysteresis.
+* point. Long devices cut that current several times over (by hand, to
+* about 0.2 uA), and the codes moved back within 0.33 LSB at tt.
 XMIP  gainb gain  vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.42 l=4        as=0.122 ad=0.122 ps=1.42  pd=1.42
 XMIN  gainb gain  vxs   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=2        as=0.122 ad=0.122 ps=1.42  pd=1.42
 

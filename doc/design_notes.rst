@@ -310,8 +310,8 @@ On vxs the same crossover current lifted the stage's own source, a
 positive feedback that outweighed the rail's follower at the trip point
 (loop gain of the vxs follower under one at every frequency). Codes read
 +0.33 to +1.26 LSB at tt. The inverter is now long at both ends (W/L
-0.42/4 over 0.42/2), its crossover current is near 0.1 uA, and the codes
-read -0.33 to +0.32 LSB at tt.
+0.42/4 over 0.42/2), which by hand cuts its crossover current to about
+0.2 uA, and the codes read -0.33 to +0.32 LSB at tt.
 
 6.3 Codes at ss_cold with the separate rail
 -------------------------------------------
