@@ -13,12 +13,14 @@ CODES    := build/signoff/column.sim.codes/spec/codes/tt/run.log
 
 MAGICRC  ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS  := build/layout/preamp.gds build/layout/current_control.gds
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+FIGURES  := doc/figures/preamp_layout.png doc/figures/current_control_layout.png
 
 CROSSINGS := column:wake column:tail column:stability column:startup \
              column:az_precharge column:pd_current preamp:offsets \
              current_control:gating_share
 
-.PHONY: all convert check test signoff layout crossings clean
+.PHONY: all convert check test signoff layout figures plots flow crossings clean
 
 all: $(COSIM) $(LOGIC_TB)
 
@@ -40,6 +42,24 @@ build/layout/%.gds: layout/%.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null > $*.magic.log 2>&1 \
 	    || { tail -20 $*.magic.log; exit 1; }
 	@test -s $@ || { echo "$@ was not written"; tail -20 $(@D)/$*.magic.log; exit 1; }
+
+# Layout pictures for the documents (committed, not built by CI); the
+# Python must have the klayout module
+figures: $(FIGURES)
+
+doc/figures/%_layout.png: build/layout/%.gds doc/figures/layout_png.py
+	$(KLAYOUT_PYTHON) doc/figures/layout_png.py $< $@ 400
+
+# Datasheet plots from the build/signoff folder of one run, named by RUN
+# (e.g. make plots RUN_BUILD=/tmp/ci/build/signoff RUN="CI run on 6cdd6b2")
+RUN_BUILD ?= build/signoff
+plots:
+	@test -n "$(RUN)" || { echo "name the run: make plots RUN=..."; exit 1; }
+	$(PYTHON) doc/figures/datasheet_plots.py $(RUN_BUILD) doc/figures "$(RUN)"
+
+# Logic through the stock OpenROAD flow
+flow:
+	$(PYTHON) benches/flow.py
 
 # Three codes at the typical corner
 convert: $(COSIM)

@@ -361,14 +361,61 @@ until auto-zero. It now reads copies of the tail device at a fixed drain.
 ----------------------------------
 
 On the extracted current control the wake row reads 1.95 us at ss_cold.
-The reference's gate line is still 2.3 mV off when sampling ends, and
+The reference's gate line pg is still 2.3 mV off when sampling ends, and
 the sampled tails and column-load gate keep that error (6%) until the
-next sampling. The parasitic capacitance of the drawn block is the cause:
-with all of it removed from a copy of the extracted netlist the row reads
-0.90 us, while removing any half of it, or only the capacitance on the
-reference's own nets, leaves it over 1 us. A smaller boost timer (6x6)
-gave 1.07 us, and ideal rails in place of vx and vxs gave 1.95 us. This
-stays open in signoff/pending.
+next sampling. Two causes add up. The reference is a positive-feedback
+loop at 0.25 uA, and its slow mode (about 120 ns at ss_cold, extracted)
+has 0.35 us after the end of the boost to settle from about three times
+its current. On top of that, nodes that are still slewing when sampling
+ends couple into pg and nd: the followers' gate nodes fd and fds, which
+the boost drives to the rail, and Vd, which the boost lifts 0.9 V above
+its level and which then falls through its 1 Mohm string. In a copy of
+the extracted netlist without the coupling capacitors between pg, nd and
+those nodes, the tails settle by 0.92 us (the second-stage load line
+then leaves its band last, at 0.98 us).
+
+The channel tracks of pg and nd now have supply or quiet neighbours
+(pg next to vdd in the follower row, nd and pg away from Vd, vbc, xg and
+bp), and a supply spine stands between the reference's resistor nodes and
+the replica stack's source xa. pg's coupling to fd, fds and Vd fell from
+1.7, 2.1 and 2.3 fF to 0.8, 1.5 and 0.9 fF. This brings the wake at ss,
+1.9 V, -20 C from 1.29 us to 0.91 us (row wake_high_supply), but leaves
+ss_cold at 1.95 us. The attempts below were made on single wake and
+window runs, extracted, and none is kept.
+
+- A 6x6 boost timer (80 fF) ends the boost earlier, and with the load's
+  second-stage devices at W/L 1/1 and the level restore's NMOS on ground
+  the wake reads 0.91 us at all four corners. But the column line, about
+  2.5 pF with both C_P while the gates are precharged, is then still
+  falling when the precharge ends. It pulls the preamp gates 0.6 V down,
+  auto-zero can't bring them back, and in 12 of 60 window seeds one
+  comparator never flips.
+- A column-line boost with a timer of its own that feeds the load's bias
+  diode. As a source follower from the timer node it stops at ss_cold
+  once the timer falls within a threshold of the bias, and 6 of 20
+  window seeds fail there. As a switched PMOS with a short timer it ends
+  with the reference's boost, and 9 of 20 fail at ss_cold. With a timer
+  long enough for the window (20 of 20 at ss_cold) it still runs when
+  sampling ends, and the wake reads 1.3 to 1.95 us. Timers in between
+  kick the reference when they end (0.98 to 1.02 us at ss_cold).
+- The reference core at twice its current, with the copies unchanged (in
+  a copy of the extracted netlist): the reference is in its band by
+  0.92 us, but the sampled column-load gate is 5.6% off when sampling
+  ends. With the tail diode at two and four times its current as well,
+  the tails are in band at 0.96 to 0.97 us and the column load still is
+  not.
+- Three of the five segments of the vx drop string shorted during the
+  boost: no change.
+
+The new track order moved other rows as well. In the CI run on commit
+6cdd6b2 the codes at ss_cold read +0.65 to +1.39 LSB (+0.18 to +0.76 LSB
+on 59063ab) and the full-scale code at tt +1.72 LSB (+0.64 LSB). Both stay
+within 2 LSB. The cause was not traced.
+
+The level restore's NMOS on ground instead of vxs also removes a 48 mV
+step of vxs at each flip, which kicks pg by 2% through the follower
+gates. It is not kept, because vxs sits at 0.47 V at ff_hot, where that
+NMOS would be half on while its input rests low.
 
 6.8 Operating point at ss_cold
 ------------------------------
@@ -422,3 +469,86 @@ No block stops working at a crossing. The wake row misses at ss_cold and
 at ss, 1.9 V, -20 C (section 6.7), and the rail settling row misses at
 every one of these corners (section 6.5). Both stand in signoff/pending.
 The offsets are single runs without mismatch.
+
+The table is from the tree of commit 59063ab, before the track order of
+section 6.7, which brings the wake at ss, 1.9 V, -20 C to 0.91 us. The
+crossings were not run again.
+
+8 Model, logic and flow
+=======================
+
+8.1 Real-number model
+---------------------
+
+model/column_model.sv holds the real row_timer and column_ctrl, and
+replaces the analog blocks by their equations. The ramp starts a
+conversion 32 mV above its auto-zero level and falls one LSB (0.5 mV) a
+clock. A preamp with offset V_os crosses when the column has fallen by D
+since auto-zero at
+
+    n = (32 mV + D - V_os) / LSB   clocks after the ramp start,
+
+and its output falls a delay d(n) later. The replica's V_os is its offset
+at 2:1 (n*UT*ln2 and its mismatch, 40 mV at tt), the main's is its
+residual after auto-zero. d(n) is straight between three crossings and
+flat outside them. Each conversion adds a Gaussian offset of
+sigma/sqrt(2) to each preamp, from a seeded sequence, where sigma is the
+.noise estimate after double sampling. A gated main preamp decides no
+earlier than 5 clocks after it is ungated, the 100 ns of the tail
+settling row. This figure is taken from that row, not measured by the
+model bench.
+
+The model bench (benches/model.py) runs at each corner on the netlists
+that signoff gives, so the preamp and current control are extracted. It
+runs the offsets deck, the noise deck, and the window deck at photo
+charges of 0.2, 1.2 and 2.3 fC (column steps of about 40, 235 and
+470 mV), from which the delays are found. A fourth window run at the
+window bench's own charge (0.44 fC) is held out, and the model's window at
+that step is compared with it. The code density test sweeps the column
+step uniformly from -4 to 1040 LSB at 8 levels an LSB with the noise off,
+so each code's width is known to 1/8 LSB, and the noise is judged by the
+noise row. The transition levels go to the package's DNL and INL
+function.
+
+The first model fitted a straight delay to three steps between 38 and
+85 mV (signoff sim of the model bench at tt). Extended to full scale it shortened the main delay by 16 clocks,
+and codes 1021 to 1023 never appeared. The fit points now span the ramp.
+
+8.2 Logic bench
+---------------
+
+tb/logic_bench.sv checks the real row_timer and column_ctrl against a
+behavioural comparator pair (tb/comparator_pair.sv), not against the
+real-number model. Its 758 checks cover the 128 LSB load phases, the lap
+bit, the clamps at codes 0 and 1023, reset counts of 0, 64 and 127, the
+four test modes, main recovery dips of 0 to 40 clocks, power-down during a
+conversion and the dark replica. tb/logic_reset_tb.sv counts unknown
+outputs after reset (none). The recovery cases do not test the arming
+mask's length: the dip starts at ungating and the stop also needs two
+high reads, so a mask cut from 16 to 2 clocks passes the bench. A dip
+that starts after a short high would be needed.
+
+8.3 Window report
+-----------------
+
+At TM=10 the code gives the window in LSB clocks on 7 bits. A replica
+that is already tripped at the first clock of the signal ramp now
+reports 0, which no healthy replica gives (32 to 96 clocks). The replica's
+threshold lies up to 11 mV (22 LSB) above the ramp top at ff_hot (offset
+42.9 mV against the 32 mV step), so a pixel step below that reads 0 as
+well. The screen holds for pixel steps of 40 LSB or more.
+
+benches/window_report.spice converts one row of three columns on
+transistors with the real logic (d_cosim) at TM=10: a dark one and two
+at 160 and 224 LSB. At tt (CI run on commit 27bc733) the dark
+column reads 0, and the column at 160 LSB reads 81 against a window of
+81.47 clocks measured on its comparator outputs in the same run.
+
+8.4 Flow
+--------
+
+flow/ runs row_timer and one column_ctrl through the kit's stock ORFS
+flow on sky130hd at 50 MHz, with the slow (ss, 100 C, 1.60 V) and fast
+(ff, -40 C, 1.95 V) Liberty files, a 5% derate and a hold margin of
+0.1 ns. benches/flow.py reads the slack of each corner from the flow's
+final report and the violation count after detailed routing.

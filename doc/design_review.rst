@@ -152,8 +152,10 @@ found are listed in the following table, with the second reading's cases
      - Second stages on a rail of their own (vxs), a damped vx follower,
        precharge ending at cycle 35, ten clocks before sampling. The
        schematic then read 0.90 us at all seven corners and crossings.
-       The extracted current control misses the row at ss_cold (its
-       reference settles after sampling ends), which stays open.
+       Extracted, the case read 1.29 us until the reference's tracks got
+       quiet neighbours (0.91 us). ss_cold at 1.7 V still misses on the
+       extracted core (its reference settles after sampling ends), which
+       stays open.
      - wake row, own row wake_high_supply at ss_cold with 1.9 V
    * - 13
      - The vx loop was judged with diode stand-ins. With the preamps and
@@ -218,7 +220,8 @@ found are listed in the following table, with the second reading's cases
        64 + code + 2 in the dark, and a replica stuck tripped reads as a
        healthy one.
      - medium
-     - A reserved report value when the replica is tripped at the first
-       signal clock, and a stated minimum pixel step for the screen. Not
-       built yet, listed as open.
-     - window report bench (open)
+     - The report gives the reserved value 0 when the replica is tripped
+       at the first signal clock, and the screen is stated for pixel
+       steps of 40 LSB or more (design notes 8.3).
+     - logic bench (dark replica cases); own rows window_report_dark
+       and window_report_agreement on transistors

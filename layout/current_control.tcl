@@ -348,7 +348,7 @@ row $axis {
 }
 
 # follower current sources, the vx pair between the vxs units
-channel c2 {vdd pg fd fds}
+channel c2 {fd fds vdd pg}
 row $axis {
     XFB3  cc_p2l05  {fds pg vdd vdd}
     XFB4  cc_p2l05  {fds pg vdd vdd}
@@ -368,7 +368,7 @@ row $axis {
 }
 
 # NMOS mirror units
-channel c4 {vss bp nd xg tmr pg}
+channel c4 {bp xg vss tmr pg nd}
 row $axis {
     XPS1  cc_n1l2   {bp nd vss vss}
     XPS2  cc_n1l2   {bp nd vss vss}
@@ -384,7 +384,7 @@ row $axis {
 # PMOS mirror units
 # XRP2 is drawn as two halves of four fingers with the unit XRP1 centred
 # between them; the halves sit in their own well on rs.
-channel c5 {vdd pg nds vbc nd rs vd}
+channel c5 {vd vbc nds vdd pg rs nd}
 row $axis {
     XTB   cc_p2l05  {nds pg vdd vdd}
     XBS1  cc_p2l05  {vbc pg vdd vdd}
@@ -398,7 +398,7 @@ row $axis {
 }
 
 # start-up and wake boost, clamps
-channel c6 {vss vdd pd pdb tmr boostb tsn pg nd vd rb5}
+channel c6 {vd rb5 vss vdd pd pdb tmr boostb tsn pg nd}
 row $axis {
     XST2  cc_p042l1 {tmr pdb vdd vdd}
     XST3  cc_p042l1 {boostb tmr vdd vdd}
@@ -610,11 +610,16 @@ spine vd          15.0   [plate XCVD top]
 spine vx          28.6   [plate XCFD bottom]
 spine rs          33.9
 spine rb5         34.6
-spine xa          35.3
-spine fds         37.0   [plate XCFS top]
 
 # rows
-spine pdb         38.0
+# A supply spine stands between the reference's resistor nodes and the
+# replica stack's source xa, which follows every step of the rails' gate
+# line xg. Next to rb5, xa kicked the reference by 2% when the second stages
+# switched.
+spine vdd         35.3
+spine xa          36.0
+spine pdb         36.8
+spine fds         37.6   [plate XCFS top]
 spine plm         40.65  [plate XCBM bottom]
 spine smp         41.5
 spine vxs         41.96  [plate XCFS bottom]

@@ -22,6 +22,10 @@ module column_ctrl (
     localparam logic [1:0] ConvSignal = 2'b10;
     localparam int         ArmDelay   = 16;
 
+    // No healthy replica gives this window, so a tester reads it as a
+    // replica that was already tripped at the first signal clock.
+    localparam logic [6:0] WindowTripped = 7'd0;
+
     // Comparator synchronisers
     logic [1:0] main_sync;
     logic [1:0] rep_sync;
@@ -49,6 +53,7 @@ module column_ctrl (
     logic       loaded;
     logic       stopped;
     logic       rep_seen;
+    logic       rep_early;
     logic       armed;
     logic       main_high_last;
     logic [4:0] since_load;
@@ -91,7 +96,8 @@ module column_ctrl (
     assign conversion_code = below ? 10'd0 : (above ? 10'd1023 : difference[9:0]);
 
     assign window_full = {lap_count, msb_count, lsb_count} - rep_position;
-    assign window = (!rep_seen || window_full > 11'd127) ? 7'd127 : window_full[6:0];
+    assign window = rep_early ? WindowTripped
+                  : (!rep_seen || window_full > 11'd127) ? 7'd127 : window_full[6:0];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -101,6 +107,7 @@ module column_ctrl (
             loaded         <= 1'b0;
             stopped        <= 1'b0;
             rep_seen       <= 1'b0;
+            rep_early      <= 1'b0;
             armed          <= 1'b0;
             main_high_last <= 1'b0;
             since_load     <= '0;
@@ -123,6 +130,7 @@ module column_ctrl (
                 armed          <= 1'b0;
                 main_high_last <= 1'b0;
                 since_load     <= '0;
+                rep_early      <= in_signal && !rep_high;
                 if (in_reset) begin
                     mode     <= tm;
                     rep_seen <= 1'b0;
@@ -187,7 +195,7 @@ module column_ctrl (
                 if (conv_last == ConvReset && !stopped)
                     reset_count <= 7'd127;
                 if (conv_last == ConvSignal && !stopped)
-                    code <= mode[1] ? 10'd127 : 10'd1023;
+                    code <= mode[1] ? {3'b000, rep_early ? WindowTripped : 7'd127} : 10'd1023;
             end
         end
     end

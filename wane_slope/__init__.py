@@ -2,13 +2,7 @@
 # wane_slope   measurements on column simulation results
 # ---------------------------------------------------------------------------
 from wane_slope.codes import code_error, dnl_inl, ideal_code, Linearity
-from wane_slope.waveform import (
-    crossing_times,
-    recovery_clocks,
-    settled_error_pct,
-    settling_time,
-    window_clocks,
-)
+from wane_slope.waveform import crossing_times, recovery_clocks
 from wane_slope.wrdata import read_wrdata
 
 __all__ = [
@@ -19,7 +13,4 @@ __all__ = [
     "ideal_code",
     "read_wrdata",
     "recovery_clocks",
-    "settled_error_pct",
-    "settling_time",
-    "window_clocks",
 ]

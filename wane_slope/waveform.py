@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# waveform.py   crossings, comparator window and settling
+# waveform.py   crossings and main recovery after ungating
 # ---------------------------------------------------------------------------
 import numpy as np
 
@@ -32,25 +32,6 @@ def crossing_times(time, values, level, edge):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def _first_falling(time, values, level, name):
-    crossings = crossing_times(time, values, level, "falling")
-    if crossings.size == 0:
-        raise ValueError(f"{name} never falls through {level} V")
-    return crossings[0]
-
-
-def window_clocks(time, cmp_rep, cmp_main, clock_period, level):
-    """Prediction window in clocks, main flip minus replica flip.
-
-    Both comparators mark a crossing with a falling edge. The result is
-    positive when the replica flips first.
-    """
-    clock_period = positive_number(clock_period, "clock_period")
-    replica = _first_falling(time, cmp_rep, level, "cmp_rep")
-    main = _first_falling(time, cmp_main, level, "cmp_main")
-    return (main - replica) / clock_period
-
-
 def recovery_clocks(time, cmp_main, gate_main, clock_period, level, until):
     """Clocks from ungating to the main output's last return high before until.
 
@@ -75,56 +56,3 @@ def recovery_clocks(time, cmp_main, gate_main, clock_period, level, until):
     if rising.size == 0:
         return 0.0
     return (rising[-1] - start) / clock_period
-
-
-def settling_time(time, values, final, tolerance_fraction, start):
-    """Time from start until values stays within final*(1 +- tolerance).
-
-    The result is measured from start to the point where the waveform last
-    enters the band, interpolated on the band edge. It is zero if the
-    waveform never leaves the band after start, and an error if it ends
-    outside it.
-    """
-    time, values = waveform(time, values)
-    final = finite_number(final, "final")
-    tolerance_fraction = positive_number(tolerance_fraction, "tolerance_fraction")
-    start = finite_number(start, "start")
-    if final == 0:
-        raise ValueError("final must be non-zero to set a relative band")
-    if not time[0] <= start < time[-1]:
-        raise ValueError(f"start {start} lies outside the waveform")
-
-    band = abs(final) * tolerance_fraction
-    after = time >= start
-    outside = np.abs(values - final) > band
-    late = np.nonzero(after & outside)[0]
-    if late.size == 0:
-        return 0.0
-    last = late[-1]
-    if last == time.size - 1:
-        raise ValueError("the waveform has not settled by its last point")
-
-    edge = final + band if values[last] > final else final - band
-    fraction = (edge - values[last]) / (values[last + 1] - values[last])
-    return time[last] + fraction * (time[last + 1] - time[last]) - start
-
-
-def settled_error_pct(time, values, at_time, final_window):
-    """Error at at_time, in % of the final value.
-
-    The final value is the mean of the samples in the last final_window of
-    the waveform. values is interpolated linearly at at_time.
-    """
-    time, values = waveform(time, values)
-    at_time = finite_number(at_time, "at_time")
-    final_window = positive_number(final_window, "final_window")
-    if not time[0] <= at_time <= time[-1]:
-        raise ValueError(f"at_time {at_time} lies outside the waveform")
-    if final_window >= time[-1] - time[0]:
-        raise ValueError("final_window is as long as the waveform")
-
-    final = values[time >= time[-1] - final_window].mean()
-    if final == 0:
-        raise ValueError("the final value is zero, so no relative error exists")
-    value = np.interp(at_time, time, values)
-    return 100.0 * (value - final) / final

@@ -1,0 +1,113 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# logic.py   Icarus logic bench and reset test
+# ---------------------------------------------------------------------------
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ["rtl/row_timer.sv", "rtl/column_ctrl.sv", "tb/comparator_pair.sv"]
+
+# Top module, its file and the figures that it prints
+BENCHES = [
+    ("logic_bench",    "tb/logic_bench.sv",    ("failures", "checks")),
+    ("logic_reset_tb", "tb/logic_reset_tb.sv", ("reset_unknowns",)),
+]
+FIGURES = ("failures", "checks", "reset_unknowns")
+
+
+class BenchError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Output parsing
+# ---------------------------------------------------------------------------
+def read_figures(text, names):
+    """Return {name: count} for lines 'name = count'; raise BenchError otherwise."""
+    figures = {}
+    for name in names:
+        lines = [line.strip() for line in text.splitlines()
+                 if re.match(rf"\s*{re.escape(name)}\s*=", line)]
+        if not lines:
+            raise BenchError(f"no '{name} = N' line in the bench output")
+        if len(lines) > 1:
+            raise BenchError(f"{len(lines)} '{name}' lines in the bench output")
+        found = re.fullmatch(rf"{re.escape(name)} = (\d+)", lines[0])
+        if not found:
+            raise BenchError(f"unreadable line '{lines[0]}'")
+        figures[name] = int(found.group(1))
+    return figures
+
+
+def finished(text):
+    return re.search(r"\$finish called", text) is not None
+
+
+# ---------------------------------------------------------------------------
+# Build and run
+# ---------------------------------------------------------------------------
+def build(top, bench, folder):
+    image = folder / f"{top}.vvp"
+    result = subprocess.run(
+        ["iverilog", "-g2012", "-s", top, "-o", str(image), *RTL, bench],
+        cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    if result.returncode != 0:
+        raise BenchError(f"iverilog failed on {bench}:\n{result.stdout}{result.stderr}")
+    return image
+
+
+def simulate(top, image, folder):
+    result = subprocess.run(["vvp", "-n", str(image)], cwd=ROOT, capture_output=True,
+                            text=True, stdin=subprocess.DEVNULL)
+    text = result.stdout + result.stderr
+    (folder / f"{top}.log").write_text(text)
+    if result.returncode != 0 or not finished(text):
+        tail = "\n".join(text.splitlines()[-10:])
+        raise BenchError(f"{top} did not finish (vvp exit {result.returncode}):\n{tail}")
+    return text
+
+
+def run(folder):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+
+    figures = {}
+    reports = []
+    for top, bench, names in BENCHES:
+        text = simulate(top, build(top, bench, folder), folder)
+        figures.update(read_figures(text, names))
+        reports += [line for line in text.splitlines()
+                    if line.startswith(("FAIL ", "UNKNOWN "))]
+
+    # A count that disagrees with the lines behind it means the bench is broken
+    failed = sum(line.startswith("FAIL ") for line in reports)
+    unknown = sum(line.startswith("UNKNOWN ") for line in reports)
+    if failed != figures["failures"] or unknown != figures["reset_unknowns"]:
+        raise BenchError(f"{failed} FAIL and {unknown} UNKNOWN lines do not match "
+                         f"failures = {figures['failures']} and "
+                         f"reset_unknowns = {figures['reset_unknowns']}")
+    return figures, reports
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
+    try:
+        figures, reports = run(folder)
+    except BenchError as error:
+        sys.exit(f"logic: {error}")
+
+    for line in reports:
+        print(line)
+    for name in FIGURES:
+        print(f"{name} = {figures[name]}")
+
+
+if __name__ == "__main__":
+    main()

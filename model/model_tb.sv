@@ -1,0 +1,118 @@
+// ---------------------------------------------------------------------------
+// model_tb.sv   rows of the column model for the model bench
+// ---------------------------------------------------------------------------
+`timescale 1ns/1ps
+
+module model_tb;
+
+    localparam int RowLength = 1463;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       start = 1'b0;
+    logic [1:0] tm = 2'b00;
+    logic       pd, gate_main, gate_rep, cmp_main, cmp_rep;
+    logic [9:0] code;
+
+    column_model dut (.clk, .rst_n, .start, .tm, .pd, .gate_main, .gate_rep, .cmp_main, .cmp_rep, .code);
+
+    always #10 clk = ~clk;
+
+    // LSB counter toggles, every bit that changes at an edge
+    logic [6:0] lsb_last = '0;
+    logic [6:0] lsb_changed;
+    integer     toggles = 0;
+
+    always @(negedge clk) begin
+        lsb_changed = dut.control.lsb_count ^ lsb_last;
+        for (int bit_index = 0; bit_index < 7; bit_index++)
+            toggles = toggles + lsb_changed[bit_index];
+        lsb_last = dut.control.lsb_count;
+    end
+
+    // One row with the line falling by drop_v at the transfer
+    task automatic row(input real drop_v);
+        dut.col_signal_v = dut.col_reset_v - drop_v;
+        @(posedge clk);
+        while (dut.timer.cycle != 11'(RowLength - 1)) @(posedge clk);
+    endtask
+
+    string  mode;
+    string  out_path;
+    integer out_file;
+    integer per_code;
+    real    lsb_v, drop_v, first_v, last_v, window_clocks;
+    integer samples, index, gated, ungated, part, parts;
+
+    initial begin
+        if (!$value$plusargs("mode=%s", mode)) $fatal(1, "no +mode");
+        lsb_v = 0.5e-3;
+        if ($value$plusargs("lsb_v=%f", lsb_v)) ;
+
+        repeat (3) @(posedge clk);
+        rst_n = 1'b1;
+        @(posedge clk);
+        start = 1'b1;
+
+        // first row settles the logic after reset
+        row(0.0);
+
+        if (mode == "density") begin
+            // Uniform sweep past both clamps, per_code levels to an LSB
+            if (!$value$plusargs("per_code=%d", per_code)) $fatal(1, "no +per_code");
+            if (!$value$plusargs("out=%s", out_path)) $fatal(1, "no +out");
+            first_v = -4.0 * lsb_v;
+            last_v  = 1040.0 * lsb_v;
+            samples = $rtoi((last_v - first_v) / lsb_v) * per_code;
+
+            // One share of the sweep, every parts-th level from part
+            part  = 0;
+            parts = 1;
+            if ($value$plusargs("part=%d", part)) ;
+            if ($value$plusargs("parts=%d", parts)) ;
+            out_file = $fopen(out_path, "w");
+            for (index = part; index < samples; index = index + parts) begin
+                drop_v = first_v + (index + 0.5) * (last_v - first_v) / samples;
+                row(drop_v);
+                $fdisplay(out_file, "%.9e %0d", drop_v, code);
+            end
+            $fclose(out_file);
+            $display("first_v = %.9e", first_v);
+            $display("last_v = %.9e", last_v);
+            $display("samples = %0d", samples);
+        end else if (mode == "window") begin
+            if (!$value$plusargs("drop_v=%f", drop_v)) $fatal(1, "no +drop_v");
+            row(drop_v);
+            if (dut.rep_fell_ns < 0.0 || dut.main_fell_ns < 0.0)
+                $fatal(1, "a comparator did not flip in the signal ramp");
+            window_clocks = (dut.main_fell_ns - dut.rep_fell_ns) / dut.clock_ns;
+            $display("window_clocks = %.4f", window_clocks);
+            $display("code = %0d", code);
+        end else if (mode == "repeat") begin
+            if (!$value$plusargs("drop_v=%f", drop_v)) $fatal(1, "no +drop_v");
+            if (!$value$plusargs("rows=%d", samples)) $fatal(1, "no +rows");
+            for (index = 0; index < samples; index = index + 1) begin
+                row(drop_v);
+                $display("code = %0d", code);
+            end
+        end else if (mode == "toggles") begin
+            if (!$value$plusargs("drop_v=%f", drop_v)) $fatal(1, "no +drop_v");
+            tm = 2'b00;
+            row(drop_v);
+            toggles = 0;
+            row(drop_v);
+            gated = toggles;
+            tm = 2'b01;
+            row(drop_v);
+            toggles = 0;
+            row(drop_v);
+            ungated = toggles;
+            $display("toggles_gated = %0d", gated);
+            $display("toggles_ungated = %0d", ungated);
+        end else begin
+            $fatal(1, "unknown +mode=%s", mode);
+        end
+        $finish;
+    end
+
+endmodule

@@ -46,52 +46,68 @@ The blocks and their files are listed in the following table.
 | Column, joining the blocks | analog/column.spice | |
 | Conversion control | rtl/column_ctrl.sv | |
 | Row timing | rtl/row_timer.sv | |
+| Real-number model of the column | model/column_model.sv | |
+| Logic bench and reset test | tb/logic_bench.sv, tb/logic_reset_tb.sv | |
+| Logic through the stock ORFS flow | flow/ | sky130hd |
 
 The preamps' mirrors return to vx, and the second stages to vxs, a second
 follower on the same replica stack, so that a second stage switching its
 1 uA at a decision does not move the mirrors under both preamps. The
 preamps precharge their input gates over cycles 0 to 34 of a row, from
 row_timer's precharge output, and the tails are sampled over cycles 0 to
-44. The areas are the signoff figure CELL.area_um2.
+44. The areas are the signoff figure CELL.area_um2. Pictures of both
+layouts are in doc/figures (preamp_layout.png, current_control_layout.png),
+made by `make figures` from the GDS that `make layout` writes.
 
 ## 2 Results
 
 The figures below come from the `signoff run` of every configuration
-inside `.ci/run`, on a clean clone of commit 59063ab with an empty HOME
-(wall time 14 min 42 s; verdicts SIGNOFF OPEN for the column, SIGNOFF PASS
+inside `.ci/run`, on a clean clone of commit 6cdd6b2 with an empty HOME
+(wall time 18 min 33 s; verdicts SIGNOFF OPEN for the column, SIGNOFF PASS
 for the preamp and the current control). Every column bench simulates the
 extracted preamp and current control, with the second stage and the
 column load as schematics. Each figure is the worst over the corners that
 its row names (tt; ss_cold at 1.7 V and -20 C; ff_hot at 1.9 V and 85 C),
-and over 20 mismatch seeds a corner where the row says so.
+and over 20 mismatch seeds a corner where the row says so. The model,
+logic and flow rows come from the CI run on commit e6e5134 (wall time
+21 min 25 s, same verdicts), where every analog figure reads as on 6cdd6b2.
+The window_report rows come from the CI run on commit 27bc733 (wall time
+29 min 51 s, same verdicts). The datasheet (doc/datasheet.rst) gives the
+same table with its plots.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| column_tt and codes at 96, 160, 224 LSB (LSB) | within 2 | -0.06 to +0.43 | +0.18 to +0.76 | +0.24 to +0.61 | met |
+| column_tt and codes at 96, 160, 224 LSB (LSB) | within 2 | -0.06 to +0.41 | +0.65 to +1.39 | +0.26 to +0.63 | met |
 | gating, gated minus ungated code (LSB) | within 1 | 0 | | | met |
-| window, 20 seeds a corner (clocks) | 32 to 96 | 74.3 to 87.2 | 72.3 to 87.8 | 83.4 to 92.8 | met |
-| tail_settling (%) | within 2 | -0.02 | +0.38 | -0.11 | met |
-| wake (us) | at most 1 | 0.912 | 1.950 | 0.910 | missed at ss_cold, open |
-| startup (us) | at most 5 | 1.58 | 1.96 | 1.43 | met |
-| stability, every loop (deg) | at least 60 | 79.6 | 85.8 | 76.2 | met |
-| noise, after double sampling, .noise estimate (uV) | at most 300 | 169.5 at 27 C, 174.3 at 85 C | | | met; stretch 150 missed |
-| power, all blocks on (uW) | at most 25 | 20.4 | | | met |
-| pd_current (nA) | at most 50 | | | 0.82 | met |
+| window, 20 seeds a corner (clocks) | 32 to 96 | 74.0 to 87.5 | 72.9 to 87.9 | 83.3 to 92.9 | met |
+| tail_settling (%) | within 2 | -0.02 | +0.36 | -0.11 | met |
+| wake (us) | at most 1 | 0.912 | 1.949 | 0.909 | missed at ss_cold, open |
+| startup (us) | at most 5 | 1.54 | 1.90 | 1.38 | met |
+| stability, every loop (deg) | at least 60 | 80.0 | 85.6 | 76.5 | met |
+| noise, after double sampling, .noise estimate (uV) | at most 300 | 170.0 at 27 C, 174.7 at 85 C | | | met; stretch 150 missed |
+| power, all blocks on (uW) | at most 25 | 20.5 | | | met |
+| pd_current (nA) | at most 50 | | | 0.83 | met |
 | tail_headroom, own row (V) | at least 0.15 | 0.217 | 0.189 | 0.240 | met |
-| full_scale at 960 LSB, own row (LSB) | within 2 | +0.64 | +1.13 | +1.30 | met |
-| az_from_power_down, own row (mV) | within 5 | -0.08 | +1.09 | 0.00 | met |
-| dark_codes, 9 to 25 LSB, own row (LSB) | within 2 | -1.16 to -0.03 | -0.03 to +0.15 | -1.26 to -0.03 | met |
+| full_scale at 960 LSB, own row (LSB) | within 2 | +1.72 | +1.29 | +1.44 | met |
+| az_from_power_down, own row (mV) | within 5 | -0.06 | +1.01 | 0.00 | met |
+| dark_codes, 9 to 25 LSB, own row (LSB) | within 2 | -1.16 to -0.02 | 0.00 to +0.18 | -0.27 to -0.04 | met |
 | replica_chatter, releases in the ramp holds, own row | at most 0 | 0 | 0 | 0 | met |
-| gated_share, main channel while gated, own row (%) | at most 10 | 1.09 | 0.67 | 1.72 | met |
-| rail_settling, vx and vxs, own row (mV) | within 10 | 8.8 | 15.7 | 5.5 | missed at ss_cold, open |
-| wake_high_supply, ss at 1.9 V and -20 C, own row (us) | at most 1 | | 1.291 | | missed, open |
+| gated_share, main channel while gated, own row (%) | at most 10 | 1.10 | 0.67 | 1.74 | met |
+| rail_settling, vx and vxs, own row (mV) | within 10 | 8.3 | 15.4 | 4.9 | missed at ss_cold, open |
+| wake_high_supply, ss at 1.9 V and -20 C, own row (us) | at most 1 | | 0.911 | | met |
 | main_recovery, dip after ungating, 20 seeds, own row (clocks) | at most 12 | 0 | 0 | 0 | met |
 | preamp replica_offset, 20 seeds, block row (mV) | 25 to 45 | 37.9 to 41.5 | 37.4 to 41.9 | 39.9 to 42.9 | met |
 | preamp main_offset, 20 seeds, block row (mV) | within 2 | -0.19 to +0.22 | -0.02 to +1.20 | -0.24 to -0.14 | met |
-| current_control gated_tail, block row (%) | at most 10 | 1.78 | 0.97 | 2.84 | met |
-| dnl, inl, model_agreement, toggle_cut | | | | | model not built |
-| logic_bench, logic_checks, logic_reset | | | | | not built |
-| flow_setup, flow_hold, flow_routing | | | | | not built |
+| current_control gated_tail, block row (%) | at most 10 | 1.80 | 1.00 | 2.85 | met |
+| dnl, model (LSB) | within 0.5 | -0.13 | -0.13 | +0.13 | met |
+| inl, model (LSB) | within 1 | 0.72 | 0.52 | 1.06 | missed at ff_hot, open |
+| model_agreement, model minus transistor window (clocks) | within 4 | -0.09 | -0.12 | -0.10 | met |
+| toggle_cut at mid-scale, model, stretch (%) | at least 80 | 75.8 | 75.6 | 74.9 | stretch missed |
+| model_window, own row (clocks) | 32 to 96 | 81.0 | | | met |
+| window_report_dark, TM=10 report of a dark column, own row (clocks) | 0 | 0 | | | met |
+| window_report_agreement, report minus window at 160 LSB, own row (clocks) | within 2 | -0.47 | | | met |
+| logic_bench failures, checks, reset unknowns | 0, 100 min, 0 | 0, 758, 0 | | | met |
+| flow setup and hold slack (ns), route violations | 0 min, 0 min, 0 | 10.45, 0.127, 0 | | | met |
 
 Both drawn blocks pass DRC (the kit's KLayout deck and Magic's full
 rules) and LVS, and their planted faults (a replica mirror that never
@@ -105,7 +121,11 @@ of the netlist under test with the real preamps and second stages as
 loads. The noise figure is an estimate from .noise, input-referred after
 double sampling, because ngspice has no periodic noise analysis. The wake
 and rail settling rows are missed on the extracted core at ss_cold, and
-signoff/pending gives their figures and the attempts made. The runs at the
+signoff/pending gives their figures and the attempts made. The window at
+ff_hot stands 3.1 clocks from its limit. The track order of the current
+control that brought the wake at 1.9 V within its limit also moved the
+codes at ss_cold up by as much as 0.6 LSB and the full-scale code at tt by
+1.1 LSB against the run on 59063ab (design notes 6.7). The runs at the
 crossings of the ranges (`make crossings`) are tabulated in the design
 notes.
 
@@ -119,9 +139,12 @@ codes as a table.
 
     make            # logic images for d_cosim and the logic bench
     make layout     # GDS of the drawn blocks in build/layout/, from Magic
+    make figures    # layout pictures in doc/figures/, from the GDS (KLayout)
+    make plots RUN="CI run on ..." RUN_BUILD=...   # datasheet plots from one run's build/signoff
     make convert    # three codes at tt
     make check      # pytest, then signoff run on signoff/*.toml
     make crossings  # short benches at the range crossings, outside CI
+    make flow       # row_timer and column_ctrl through ORFS on sky130hd
 
 .ci/run installs the Python packages it uses (numpy, scipy, pytest), runs
 `make check`, prints the open items of signoff/pending and its own wall
