@@ -10,12 +10,15 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ["rtl/row_timer.sv", "rtl/column_ctrl.sv", "tb/comparator_pair.sv"]
 
-# Top module, its file and the figures that it prints
+# Logic under test, in the RTL folder (LOGIC_RTL_DIR, else rtl/)
+RTL_DIR = ROOT / "rtl"
+RTL = ["row_timer.sv", "column_ctrl.sv"]
+
+# Top module, its own sources and the figures that it prints
 BENCHES = [
-    ("logic_bench",    "tb/logic_bench.sv",    ("failures", "checks")),
-    ("logic_reset_tb", "tb/logic_reset_tb.sv", ("reset_unknowns",)),
+    ("logic_bench",    ("model/column_model.sv", "tb/logic_bench.sv"), ("failures", "checks")),
+    ("logic_reset_tb", ("model/column_model.sv", "tb/logic_reset_tb.sv"), ("reset_unknowns",)),
 ]
 FIGURES = ("failures", "checks", "reset_unknowns")
 
@@ -51,13 +54,14 @@ def finished(text):
 # ---------------------------------------------------------------------------
 # Build and run
 # ---------------------------------------------------------------------------
-def build(top, bench, folder):
+def build(top, sources, folder, rtl):
     image = folder / f"{top}.vvp"
+    design = [str(Path(rtl) / name) for name in RTL]
     result = subprocess.run(
-        ["iverilog", "-g2012", "-s", top, "-o", str(image), *RTL, bench],
+        ["iverilog", "-g2012", "-s", top, "-o", str(image), *design, *sources],
         cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     if result.returncode != 0:
-        raise BenchError(f"iverilog failed on {bench}:\n{result.stdout}{result.stderr}")
+        raise BenchError(f"iverilog failed on {sources[-1]}:\n{result.stdout}{result.stderr}")
     return image
 
 
@@ -72,16 +76,19 @@ def simulate(top, image, folder):
     return text
 
 
-def run(folder):
+def run(folder, rtl=RTL_DIR):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not on PATH")
+    missing = [name for name in RTL if not (Path(rtl) / name).is_file()]
+    if missing:
+        raise BenchError(f"no {missing[0]} in {rtl}")
     folder.mkdir(parents=True, exist_ok=True)
 
     figures = {}
     reports = []
-    for top, bench, names in BENCHES:
-        text = simulate(top, build(top, bench, folder), folder)
+    for top, sources, names in BENCHES:
+        text = simulate(top, build(top, sources, folder, rtl), folder)
         figures.update(read_figures(text, names))
         reports += [line for line in text.splitlines()
                     if line.startswith(("FAIL ", "UNKNOWN "))]
@@ -98,8 +105,9 @@ def run(folder):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
+    rtl = Path(os.environ.get("LOGIC_RTL_DIR") or RTL_DIR).resolve()
     try:
-        figures, reports = run(folder)
+        figures, reports = run(folder, rtl)
     except BenchError as error:
         sys.exit(f"logic: {error}")
 

@@ -46,7 +46,14 @@ WINDOW_STOP   = "26u"
 # The delays are those of the preamps, so the main flip is taken from the
 # replica flip on, not from where the logic arms its stop. A main output
 # that flips with the replica (a replica left at 1:1) is then still timed.
-WINDOW_SWAPS  = (("let main_from = t_rep + 19 * 20n", "let main_from = t_rep"),)
+# Each crossing is taken from the column level at that preamp's flip, as
+# the codes bench does. The column is still settling by up to 1 mV when the
+# ramp starts, and its level there put that settling into the delays.
+WINDOW_SWAPS  = (("let main_from = t_rep + 19 * 20n", "let main_from = t_rep"),
+                 ('echo "window_clocks = $&window"',
+                  'echo "window_clocks = $&window"\n'
+                  "meas tran col_at_main find v(col) at=$&t_main\n"
+                  "meas tran col_at_rep find v(col) at=$&t_rep"))
 
 # Density sweep, levels to an LSB, and rows for the noise check
 PER_CODE   = 8
@@ -142,6 +149,19 @@ def crossing_clocks(step_v, offset_v):
 def flip_delay(flip_s, step_v, offset_v):
     """Clocks from a preamp's crossing to its output falling."""
     return (flip_s - RAMP_FROM_S) / CLOCK_S - crossing_clocks(step_v, offset_v)
+
+
+def preamp_steps(log):
+    """Column steps in V at the main and replica flips of a window run.
+
+    Each is the column level when auto-zero ends less its level at that
+    preamp's flip.
+    """
+    reset_v = one_figure(log, "reset_level")
+    steps = (reset_v - one_figure(log, "col_at_main"), reset_v - one_figure(log, "col_at_rep"))
+    if not all(np.isfinite(steps)):
+        raise ValueError("the column steps must be finite")
+    return steps
 
 
 def delay_points(crossings, delays):
@@ -244,18 +264,18 @@ def main():
     transistor_window = transistor_step = None
     for charge in FIT_CHARGES + (WINDOW_CHARGE,):
         log = logs[f"window_{charge:.2f}fC"]
-        step_v = one_figure(log, "column_step_mv") * 1e-3
+        main_step_v, rep_step_v = preamp_steps(log)
         t_main = one_figure(log, "t_main")
         t_rep = one_figure(log, "t_rep")
         if charge == WINDOW_CHARGE:
             transistor_window = (t_main - t_rep) / CLOCK_S
-            transistor_step = step_v
+            transistor_step = main_step_v
             continue
-        main_cross.append(crossing_clocks(step_v, main_offset_v))
-        main_delay.append(flip_delay(t_main, step_v, main_offset_v))
-        rep_cross.append(crossing_clocks(step_v, rep_offset_v))
-        rep_delay.append(flip_delay(t_rep, step_v, rep_offset_v))
-        print(f"step {step_v * 1e3:.2f} mV: main delay {main_delay[-1]:.2f} clocks, "
+        main_cross.append(crossing_clocks(main_step_v, main_offset_v))
+        main_delay.append(flip_delay(t_main, main_step_v, main_offset_v))
+        rep_cross.append(crossing_clocks(rep_step_v, rep_offset_v))
+        rep_delay.append(flip_delay(t_rep, rep_step_v, rep_offset_v))
+        print(f"step {main_step_v * 1e3:.2f} mV: main delay {main_delay[-1]:.2f} clocks, "
               f"replica delay {rep_delay[-1]:.2f} clocks")
     main_points = delay_points(main_cross, main_delay)
     rep_points = delay_points(rep_cross, rep_delay)

@@ -514,19 +514,46 @@ The first model fitted a straight delay to three steps between 38 and
 85 mV (signoff sim of the model bench at tt). Extended to full scale it shortened the main delay by 16 clocks,
 and codes 1021 to 1023 never appeared. The fit points now span the ramp.
 
+The model's INL then read 1.06 LSB at ff_hot, against 1 LSB. The main
+delay bowed over the ramp (13.0, 12.0 and 13.1 clocks at steps of 37, 237
+and 429 mV). The bow was in the bench, not in the preamp. The step was
+read when the ramp starts, 180 ns after the transfer ends, and the
+bench's column is still settling there by 1.0, 0.3 and 0.65 mV at these
+three steps (a run of the three window decks at ff_hot that wrote the
+column line). The rest of that settling was taken for delay. The codes
+bench already takes the column level up to the flip. The model bench
+now reads the column at each preamp's flip. The main delays become 10.9,
+11.4 and 11.8 clocks, and the INL reads -0.18 LSB at ff_hot, -0.17 LSB
+at tt and -0.14 LSB at ss_cold (signoff sim of the model bench at each
+corner, extracted preamp and current control).
+
 8.2 Logic bench
 ---------------
 
-tb/logic_bench.sv checks the real row_timer and column_ctrl against a
-behavioural comparator pair (tb/comparator_pair.sv), not against the
-real-number model. Its 758 checks cover the 128 LSB load phases, the lap
-bit, the clamps at codes 0 and 1023, reset counts of 0, 64 and 127, the
-four test modes, main recovery dips of 0 to 40 clocks, power-down during a
-conversion and the dark replica. tb/logic_reset_tb.sv counts unknown
-outputs after reset (none). The recovery cases do not test the arming
-mask's length: the dip starts at ungating and the stop also needs two
-high reads, so a mask cut from 16 to 2 clocks passes the bench. A dip
-that starts after a short high would be needed.
+tb/logic_bench.sv runs the real-number model, with its real row_timer
+and column_ctrl. Each row sets the model's column levels and offsets so
+that each preamp falls 0.4 clock into a chosen ramp count, with no delay
+and no noise. Its 794 checks cover the 128 LSB load phases, the lap bit,
+the clamps at codes 0 and 1023, reset counts of 0, 64 and 127, the four
+test modes, power-down during a conversion and the dark replica.
+tb/logic_reset_tb.sv counts unknown outputs after reset (none).
+
+The main output dip after ungating is a model parameter (its start and
+its length). The main_recovery row reads no dip on transistors, so the
+model bench leaves it at zero, and the logic bench sets it. Dips that
+start at ungating (0 to 40 clocks long) only delay the arming, because
+the stop needs two high reads first, so they could not tell a 16-clock
+mask from a 2-clock one. Dips that follow a short high (1 to 14 clocks)
+can, and a copy of column_ctrl with the mask cut to 2 clocks fails 22
+checks (pytest). The stop arms 16 clocks after the load on the
+synchronised output, which lags the comparator by two clocks. A dip that
+starts 15.4 clocks after ungating is counted (a scratch run of the
+bench), so the logic ignores dips that start up to 14 clocks after
+ungating. The main_recovery row now allows 10 clocks, 4 short of that.
+
+A model that held its main output high between ramps read the case of a
+main preamp already low at the ramp top one count late. Both outputs now
+take their level at the ramp top from their crossing.
 
 8.3 Window report
 -----------------

@@ -42,6 +42,11 @@ module column_model (
     real return_clocks      = 2.0;
     integer seed            = 1;
 
+    // Main output dip after ungating: clocks from ungating to its start,
+    // and its length. No dip when the length is 0.
+    real dip_start_clocks   = 0.0;
+    real dip_clocks         = 0.0;
+
     // Row timing and control, the real logic
     logic       sample, precharge, az, skew, tx, lap;
     logic [1:0] conv;
@@ -78,6 +83,8 @@ module column_model (
         if ($value$plusargs("rep_delay2=%f", rep_delay2)) ;
         if ($value$plusargs("noise_v=%f", noise_v)) ;
         if ($value$plusargs("ungate_clocks=%f", ungate_clocks)) ;
+        if ($value$plusargs("dip_start_clocks=%f", dip_start_clocks)) ;
+        if ($value$plusargs("dip_clocks=%f", dip_clocks)) ;
         if ($value$plusargs("seed=%d", seed)) ;
     end
 
@@ -124,16 +131,26 @@ module column_model (
         ungated_ns   = 0.0;
     end
 
-    // Replica state at the ramp top, after the transfer and between ramps
+    // Preamp states at the ramp top, after the transfer and between ramps.
+    // A preamp whose offset exceeds the ramp step already reads low there.
     function automatic logic rep_high_at_top(input real drop_v);
         rep_high_at_top = crossing(drop_v, rep_offset_v) > 0.0;
     endfunction
 
-    always @(negedge tx)
-        if (!pd) cmp_rep = rep_high_at_top(col_reset_v - col_signal_v);
+    function automatic logic main_high_at_top(input real drop_v);
+        main_high_at_top = crossing(drop_v, main_offset_v) > 0.0;
+    endfunction
 
-    always @(posedge skew)
-        cmp_rep = rep_high_at_top(0.0);
+    always @(negedge tx)
+        if (!pd) begin
+            cmp_main = main_high_at_top(col_reset_v - col_signal_v);
+            cmp_rep  = rep_high_at_top(col_reset_v - col_signal_v);
+        end
+
+    always @(posedge skew) begin
+        cmp_main = main_high_at_top(0.0);
+        cmp_rep  = rep_high_at_top(0.0);
+    end
 
     // Ramp start: both crossings follow from the line and the offsets.
     always @(conv) begin
@@ -157,7 +174,7 @@ module column_model (
             join_none
         end else begin
             #(return_clocks * clock_ns);
-            cmp_main = 1'b1;
+            cmp_main = main_high_at_top(drop_v);
             cmp_rep  = rep_high_at_top(drop_v);
         end
     end
@@ -189,6 +206,25 @@ module column_model (
             if (gate_main) @(negedge gate_main);
             due_ns = ungated_ns + ungate_clocks * clock_ns;
         end
+    endtask
+
+    // Main dip after ungating
+    // The output reads low for the dip and then high again, unless the main
+    // preamp has decided in the meantime.
+    always @(negedge gate_main)
+        if (dip_clocks > 0.0 && conv != 2'b00)
+            fork
+                main_dips(conversion);
+            join_none
+
+    task automatic main_dips(input integer which);
+        #(dip_start_clocks * clock_ns);
+        if (which != conversion || conv == 2'b00 || gate_main || main_fell_ns >= 0.0)
+            return;
+        cmp_main = 1'b0;
+        #(dip_clocks * clock_ns);
+        if (which == conversion && main_fell_ns < 0.0)
+            cmp_main = 1'b1;
     endtask
 
 endmodule

@@ -29,44 +29,48 @@ module logic_bench;
 
     localparam real Lsb          = 0.5e-3;
     localparam real RampTop      = 1.2;
+    localparam real RampStep     = 32e-3;
     localparam real StuckOffset  = 1.0;
+    localparam real ClockNs      = 20.0;
+
+    // A comparator falls this far into its ramp count, clear of both edges
+    localparam real Fall         = 0.4;
 
     // -----------------------------------------------------------------------
     // Column under test
     // -----------------------------------------------------------------------
-    logic       clk        = 1'b0;
-    logic       rst_n      = 1'b1;
-    logic       start      = 1'b0;
-    logic [1:0] tm         = 2'b00;
-    real        ramp       = RampTop;
-    real        level      = RampTop;
-    real        rep_offset = 0.0;
-    int         recovery   = 0;
+    logic       clk   = 1'b0;
+    logic       rst_n = 1'b1;
+    logic       start = 1'b0;
+    logic [1:0] tm    = 2'b00;
 
-    logic       pd, sample, precharge, az, skew, tx, lap;
-    logic [1:0] conv;
-    logic [2:0] msb_phase;
-    logic [6:0] lsb_phase;
+    logic       pd;
     logic       cmp_main, cmp_rep;
     logic       gate_main, gate_rep;
     logic [9:0] code;
 
-    row_timer timer (
-        .clk, .rst_n, .start, .pd, .sample, .precharge, .az, .skew, .tx, .conv, .lap,
-        .msb_phase, .lsb_phase
+    column_model column (
+        .clk, .rst_n, .start, .tm, .pd, .gate_main, .gate_rep, .cmp_main, .cmp_rep, .code
     );
 
-    column_ctrl control (
-        .clk, .rst_n, .tm, .lap, .msb_phase, .lsb_phase, .conv, .cmp_main, .cmp_rep,
-        .gate_main, .gate_rep, .code
-    );
+    always #(ClockNs / 2) clk = !clk;
 
-    comparator_pair comparators (
-        .clk, .ramp, .level, .rep_offset, .recovery, .gate_main, .gate_rep, .cmp_main,
-        .cmp_rep
-    );
-
-    always #10 clk = !clk;
+    // Model settings
+    // The preamps decide at their crossing, with no delay, no noise and no
+    // wait after ungating, so that each flip falls at a known ramp count.
+    task automatic setup_model();
+        column.clock_ns      = ClockNs;
+        column.lsb_v         = Lsb;
+        column.ramp_step_v   = RampStep;
+        column.main_delay0   = 0.0;
+        column.main_delay1   = 0.0;
+        column.main_delay2   = 0.0;
+        column.rep_delay0    = 0.0;
+        column.rep_delay1    = 0.0;
+        column.rep_delay2    = 0.0;
+        column.noise_v       = 0.0;
+        column.ungate_clocks = 0.0;
+    endtask
 
     // Clock limit
     int clocks = 0;
@@ -82,13 +86,16 @@ module logic_bench;
     // -----------------------------------------------------------------------
     // Flips are given as the ramp count during which the ramp passes the
     // level. Tripped puts the level above the top of the ramp, and the
-    // replica threshold sits window counts above the column level.
+    // replica threshold sits window counts above the column level. A main
+    // dip starts Fall into the clock that begins dip_after clocks after
+    // ungating and lasts dip_length clocks.
     logic [1:0] row_mode;
     logic [1:0] row_mode_late;
     int         row_reset_at;
     int         row_signal_at;
     int         row_window;
-    int         row_recovery;
+    int         row_dip_after;
+    int         row_dip_length;
     bit         row_stuck;
     int         row_start_until;
     int         row_last_cycle;
@@ -106,7 +113,8 @@ module logic_bench;
         row_reset_at    = reset_at;
         row_signal_at   = signal_at;
         row_window      = window;
-        row_recovery    = 0;
+        row_dip_after   = 0;
+        row_dip_length  = 0;
         row_stuck       = 1'b0;
         row_start_until = 0;
         row_last_cycle  = RowLength - 1;
@@ -115,12 +123,12 @@ module logic_bench;
     endtask
 
     function automatic real level_for(input int flip);
-        return RampTop - (flip + 0.5) * Lsb;
+        return RampTop - (flip + Fall) * Lsb;
     endfunction
 
-    // The ramp falls continuously. It is stepped at the falling edge to the
-    // value it reaches at the next rising edge, where the synchronisers
-    // sample the comparators.
+    // The ramp starts at RampTop at the edge that starts the conversion and
+    // falls one LSB a clock. ramp_at gives the value it reaches at the
+    // rising edge after the cycle.
     function automatic real ramp_at(input int cycle);
         if (cycle >= ResetStart && cycle < ResetStart + ResetLength)
             return RampTop - (cycle - ResetStart + 1) * Lsb;
@@ -229,14 +237,14 @@ module logic_bench;
     function automatic logic [9:0] schedule_got(input int index);
         case (index)
             0: return pd;
-            1: return sample;
-            2: return precharge;
-            3: return az;
-            4: return skew;
-            5: return tx;
-            6: return conv;
-            7: return lap;
-            default: return {msb_phase, lsb_phase};
+            1: return column.sample;
+            2: return column.precharge;
+            3: return column.az;
+            4: return column.skew;
+            5: return column.tx;
+            6: return column.conv;
+            7: return column.lap;
+            default: return {column.msb_phase, column.lsb_phase};
         endcase
     endfunction
 
@@ -264,14 +272,20 @@ module logic_bench;
     int         rep_errors, rep_first;
     int         schedule_errors [Schedules];
     int         schedule_first [Schedules];
+    int         main_low_reads;
     logic [6:0] load_phase;
 
+    // The model's ramp starts RampStep above the auto-zero level, so the
+    // main offset that puts the reset crossing at reset_level takes up the
+    // difference, and the replica offset adds the window to it.
     task automatic apply_row_inputs();
-        tm         = row_mode;
-        recovery   = row_recovery;
-        rep_offset = replica_offset;
-        ramp       = RampTop;
-        level      = reset_level;
+        tm                      = row_mode;
+        column.col_reset_v      = reset_level;
+        column.col_signal_v     = signal_level;
+        column.main_offset_v    = RampStep - (RampTop - reset_level);
+        column.rep_offset_v     = RampStep - (RampTop - reset_level) + replica_offset;
+        column.dip_start_clocks = row_dip_after + Fall;
+        column.dip_clocks       = row_dip_length;
     endtask
 
     task automatic observe(input int cycle);
@@ -286,7 +300,9 @@ module logic_bench;
             rep_errors++;
         end
         if (cycle == ungate_cycle - 1)
-            load_phase = lsb_phase;
+            load_phase = column.lsb_phase;
+        if (cycle >= SignalStart && cycle < SignalStart + main_flip && !cmp_main)
+            main_low_reads++;
 
         in_ramp = (cycle >= ResetStart && cycle < ResetStart + ResetLength)
                   || (cycle >= SignalStart && cycle < SignalStart + SignalLength);
@@ -304,11 +320,12 @@ module logic_bench;
         reset_level    = level_for(row_reset_at);
         signal_level   = level_for(row_signal_at);
         replica_offset = row_stuck ? StuckOffset : row_window * Lsb;
-        main_errors  = 0;
-        rep_errors   = 0;
-        main_first   = -1;
-        rep_first    = -1;
-        load_phase   = 'x;
+        main_errors    = 0;
+        rep_errors     = 0;
+        main_first     = -1;
+        rep_first      = -1;
+        load_phase     = 'x;
+        main_low_reads = 0;
         for (int index = 0; index < Schedules; index++) begin
             schedule_errors[index] = 0;
             schedule_first[index]  = -1;
@@ -329,8 +346,6 @@ module logic_bench;
             if (cycle == ModeChange)
                 tm = row_mode_late;
             start = cycle < row_start_until;
-            ramp  = ramp_at(cycle);
-            level = cycle < TxStart ? reset_level : signal_level;
             observe(cycle);
         end
     endtask
@@ -374,16 +389,29 @@ module logic_bench;
         check_row(name);
     endtask
 
+    task automatic dip_case(input string name, input logic [1:0] mode, input int after,
+                            input int length);
+        describe(mode, 64, 400, 70);
+        row_dip_after  = after;
+        row_dip_length = length;
+        run_row();
+        check_row(name);
+        check({name, ", main low reads before its flip"}, main_low_reads, length);
+    endtask
+
     // -----------------------------------------------------------------------
     // Cases
     // -----------------------------------------------------------------------
-    int    window_list [4]   = '{32, 50, 70, 96};
-    int    recovery_list [7] = '{0, 8, 15, 16, 17, 24, 40};
+    int    window_list [4]     = '{32, 50, 70, 96};
+    int    recovery_list [7]   = '{0, 8, 15, 16, 17, 24, 40};
+    int    dip_after_list [6]  = '{1, 3, 8, 10, 12, 14};
+    int    dip_length_list [6] = '{4, 6, 6, 2, 10, 6};
     int    replica_at;
     string name;
 
     initial begin
-        #1 rst_n = 1'b0;
+        #1 setup_model();
+        rst_n = 1'b0;
         repeat (3) @(negedge clk);
         rst_n = 1'b1;
 
@@ -467,17 +495,18 @@ module logic_bench;
         run_row();
         check_row("TM 00 changed to 11 during the row");
 
-        // Main recovery against the arming mask
-        foreach (recovery_list[index]) begin
-            describe(2'b00, 64, 400, 70);
-            row_recovery = recovery_list[index];
-            run_row();
-            check_row($sformatf("main recovery %0d", recovery_list[index]));
-        end
-        describe(2'b10, 64, 400, 70);
-        row_recovery = 24;
-        run_row();
-        check_row("TM 10 main recovery 24");
+        // Main dip against the arming mask
+        // Dips from ungating, then dips after a few high reads, which the
+        // mask alone keeps out of the count.
+        foreach (recovery_list[index])
+            dip_case($sformatf("main recovery %0d", recovery_list[index]), 2'b00, 0,
+                     recovery_list[index]);
+        dip_case("TM 10 main recovery 24", 2'b10, 0, 24);
+        foreach (dip_after_list[index])
+            dip_case($sformatf("main high %0d, dip %0d", dip_after_list[index],
+                               dip_length_list[index]), 2'b00, dip_after_list[index],
+                     dip_length_list[index]);
+        dip_case("TM 10 main high 8, dip 6", 2'b10, 8, 6);
 
         // Start and power-down
         describe(2'b00, 64, 400, 70);
@@ -514,7 +543,7 @@ module logic_bench;
         rst_n = 1'b0;
         #1;
         check("reset during the signal ramp, pd", pd, 1);
-        check("reset during the signal ramp, conv", conv, 0);
+        check("reset during the signal ramp, conv", column.conv, 0);
         check("reset during the signal ramp, gate_main", gate_main, 0);
         check("reset during the signal ramp, gate_rep", gate_rep, 0);
         check("reset during the signal ramp, code", code, 0);

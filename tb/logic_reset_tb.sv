@@ -6,51 +6,50 @@
 module logic_reset_tb;
 
     localparam int  RowLength    = 1463;
-    localparam int  ResetStart   = 125;
-    localparam int  ResetLength  = 128;
-    localparam int  TxStart      = 263;
-    localparam int  SignalStart  = 303;
-    localparam int  SignalLength = 1152;
     localparam int  ResetCycle   = 700;
     localparam int  ClockLimit   = 20000;
 
     localparam real Lsb          = 0.5e-3;
-    localparam real RampTop      = 1.2;
+    localparam real RampStep     = 32e-3;
+    localparam real Fall         = 0.4;
 
     // -----------------------------------------------------------------------
     // Column under test
     // -----------------------------------------------------------------------
-    logic       clk        = 1'b0;
-    logic       rst_n      = 1'b1;
-    logic       start      = 1'b0;
-    logic [1:0] tm         = 2'b00;
-    real        ramp       = RampTop;
-    real        level      = RampTop - 64.5 * Lsb;
-    real        rep_offset = 70.0 * Lsb;
-    int         recovery   = 4;
+    logic       clk   = 1'b0;
+    logic       rst_n = 1'b1;
+    logic       start = 1'b0;
+    logic [1:0] tm    = 2'b00;
 
-    logic       pd, sample, precharge, az, skew, tx, lap;
-    logic [1:0] conv;
-    logic [2:0] msb_phase;
-    logic [6:0] lsb_phase;
+    logic       pd;
     logic       cmp_main, cmp_rep;
     logic       gate_main, gate_rep;
     logic [9:0] code;
 
-    row_timer timer (
-        .clk, .rst_n, .start, .pd, .sample, .precharge, .az, .skew, .tx, .conv, .lap,
-        .msb_phase, .lsb_phase
+    column_model column (
+        .clk, .rst_n, .start, .tm, .pd, .gate_main, .gate_rep, .cmp_main, .cmp_rep, .code
     );
 
-    column_ctrl control (
-        .clk, .rst_n, .tm, .lap, .msb_phase, .lsb_phase, .conv, .cmp_main, .cmp_rep,
-        .gate_main, .gate_rep, .code
-    );
-
-    comparator_pair comparators (
-        .clk, .ramp, .level, .rep_offset, .recovery, .gate_main, .gate_rep, .cmp_main,
-        .cmp_rep
-    );
+    // Rows with the reset flip at count 64, the signal flip at 400, the
+    // replica 70 counts ahead and a 4-clock dip after ungating
+    initial begin
+        column.lsb_v            = Lsb;
+        column.ramp_step_v      = RampStep;
+        column.main_delay0      = 0.0;
+        column.main_delay1      = 0.0;
+        column.main_delay2      = 0.0;
+        column.rep_delay0       = 0.0;
+        column.rep_delay1       = 0.0;
+        column.rep_delay2       = 0.0;
+        column.noise_v          = 0.0;
+        column.ungate_clocks    = 0.0;
+        column.main_offset_v    = RampStep - (64 + Fall) * Lsb;
+        column.rep_offset_v     = column.main_offset_v + 70 * Lsb;
+        column.col_reset_v      = 0.9;
+        column.col_signal_v     = 0.9 - (400 - 64) * Lsb;
+        column.dip_start_clocks = 0.0;
+        column.dip_clocks       = 4.0;
+    end
 
     always #10 clk = !clk;
 
@@ -80,15 +79,15 @@ module logic_reset_tb;
 
     task automatic look_all(input string when);
         look("pd", pd, when);
-        look("sample", sample, when);
-        look("precharge", precharge, when);
-        look("az", az, when);
-        look("skew", skew, when);
-        look("tx", tx, when);
-        look("conv", conv, when);
-        look("lap", lap, when);
-        look("msb_phase", msb_phase, when);
-        look("lsb_phase", lsb_phase, when);
+        look("sample", column.sample, when);
+        look("precharge", column.precharge, when);
+        look("az", column.az, when);
+        look("skew", column.skew, when);
+        look("tx", column.tx, when);
+        look("conv", column.conv, when);
+        look("lap", column.lap, when);
+        look("msb_phase", column.msb_phase, when);
+        look("lsb_phase", column.lsb_phase, when);
         look("gate_main", gate_main, when);
         look("gate_rep", gate_rep, when);
         look("code", code, when);
@@ -104,15 +103,6 @@ module logic_reset_tb;
     // -----------------------------------------------------------------------
     // Stimulus
     // -----------------------------------------------------------------------
-    // Rows with the reset flip at count 64 and the signal flip at 400
-    function automatic real ramp_at(input int cycle);
-        if (cycle >= ResetStart && cycle < ResetStart + ResetLength)
-            return RampTop - (cycle - ResetStart + 1) * Lsb;
-        if (cycle >= SignalStart && cycle < SignalStart + SignalLength)
-            return RampTop - (cycle - SignalStart + 1) * Lsb;
-        return RampTop;
-    endfunction
-
     task automatic release_reset(input string label);
         rst_n = 1'b1;
         #1 look_all($sformatf("%s, at release", label));
@@ -130,8 +120,6 @@ module logic_reset_tb;
             @(posedge clk);
             @(negedge clk);
             start = 1'b0;
-            ramp  = ramp_at(cycle);
-            level = RampTop - (cycle < TxStart ? 64.5 : 400.5) * Lsb;
             if (looked_at(cycle))
                 look_all($sformatf("%s, cycle %0d", label, cycle));
         end

@@ -2,7 +2,10 @@
 # test_logic_bench.py   logic bench runner and its figures
 # ---------------------------------------------------------------------------
 import importlib.util
+import re
 import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -52,16 +55,93 @@ def test_missing_tool_exits(monkeypatch, tmp_path):
 
 def test_compile_error_raises(monkeypatch, tmp_path):
     assert shutil.which("iverilog"), "iverilog is not on PATH"
-    monkeypatch.setattr(logic, "RTL", logic.RTL + ["tb/no_such_file.sv"])
+    top, sources, names = logic.BENCHES[0]
+    monkeypatch.setattr(logic, "BENCHES", [(top, sources + ("tb/no_such_file.sv",), names)])
     with pytest.raises(logic.BenchError, match="iverilog failed"):
         logic.run(tmp_path)
 
 
-def test_benches_pass(tmp_path):
+def test_missing_rtl_raises(tmp_path):
+    with pytest.raises(logic.BenchError, match="no row_timer.sv"):
+        logic.run(tmp_path / "build", rtl=tmp_path)
+
+
+# The real RTL and each planted fault, on copies of rtl/, run side by side
+def copy_rtl(folder):
+    rtl = folder / "rtl"
+    shutil.copytree(ROOT / "rtl", rtl)
+    return rtl
+
+
+def cut_arming_mask(rtl):
+    source = rtl / "column_ctrl.sv"
+    text, cuts = re.subn(r"(\bArmDelay\s*=\s*)16\b", r"\g<1>2", source.read_text())
+    assert cuts == 1, "no 'ArmDelay = 16' in column_ctrl.sv"
+    source.write_text(text)
+
+
+def lose_carry(rtl):
+    assert shutil.which("patch"), "patch is not on PATH"
+    patched = subprocess.run(
+        ["patch", "-p1", "-d", str(rtl.parent), "-i",
+         str(ROOT / "tests" / "faults" / "lost_carry.patch")],
+        capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+
+
+def leave_code_out_of_reset(rtl):
+    source = rtl / "column_ctrl.sv"
+    text, cuts = re.subn(r"^\s*code\s*<= '0;\n", "", source.read_text(), flags=re.MULTILINE)
+    assert cuts == 1, "no reset of code in column_ctrl.sv"
+    source.write_text(text)
+
+
+VARIANTS = {"real": None, "cut_mask": cut_arming_mask, "lost_carry": lose_carry,
+            "code_not_reset": leave_code_out_of_reset}
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), f"{tool} is not on PATH"
-    figures, reports = logic.run(tmp_path)
+
+    def one(name):
+        folder = tmp_path_factory.mktemp(name)
+        if VARIANTS[name] is None:
+            return logic.run(folder / "build")
+        rtl = copy_rtl(folder)
+        VARIANTS[name](rtl)
+        return logic.run(folder / "build", rtl=rtl)
+
+    with ThreadPoolExecutor(max_workers=len(VARIANTS)) as pool:
+        futures = {name: pool.submit(one, name) for name in VARIANTS}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def new_failures(reports, real):
+    return [line for line in reports if line.startswith("FAIL ") and line not in real[1]]
+
+
+def test_benches_pass(runs):
+    figures, reports = runs["real"]
     assert reports == []
     assert figures["failures"] == 0
     assert figures["checks"] >= 100
     assert figures["reset_unknowns"] == 0
+
+
+# A fault must add failures to those of the real RTL
+def test_cut_arming_mask_fails(runs):
+    figures, reports = runs["cut_mask"]
+    assert figures["failures"] > 0
+    assert any(line.startswith("FAIL main high") for line in new_failures(reports, runs["real"]))
+
+
+def test_lost_carry_fails(runs):
+    figures, reports = runs["lost_carry"]
+    assert figures["failures"] > 0
+    assert new_failures(reports, runs["real"])
+
+
+def test_code_left_out_of_reset_gives_unknowns(runs):
+    assert runs["code_not_reset"][0]["reset_unknowns"] > 0

@@ -179,3 +179,26 @@ def test_figures_of_reads_every_value_and_refuses_none():
     assert model.figures_of("samples = 8\nsamples = 8\n", "samples") == [8.0, 8.0]
     with pytest.raises(ValueError):
         model.figures_of("first_v = 1\n", "samples")
+
+
+# column steps at the flips
+def test_preamp_steps_read_the_column_at_each_flip():
+    log = ("reset_level         =  1.003000e+00\n"
+           "col_at_main         =  7.630000e-01\n"
+           "col_at_rep          =  7.640000e-01\n")
+    main_step, rep_step = model.preamp_steps(log)
+    assert main_step == pytest.approx(0.240)
+    assert rep_step == pytest.approx(0.239)
+
+
+def test_preamp_steps_refuse_a_missing_level():
+    with pytest.raises(ValueError):
+        model.preamp_steps("reset_level = 1.0\ncol_at_main = 0.8\n")
+
+
+def test_window_swaps_add_the_column_at_both_flips(tmp_path):
+    body = model.deck_body((ROOT / "benches/window.spice").read_text(), tmp_path,
+                           swaps=model.WINDOW_SWAPS)
+    assert "meas tran col_at_main find v(col) at=$&t_main" in body
+    assert "meas tran col_at_rep find v(col) at=$&t_rep" in body
+    assert "let main_from = t_rep\n" in body
