@@ -14,6 +14,11 @@ XMN   gain  in    vxs   vss   sky130_fd_pr__nfet_01v8 w=8    l=0.5      as=2.32 
 * load copies the current-control diode, 1 uA
 XMP   gain  vbp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=2    l=2        as=0.58  ad=0.58  ps=4.58  pd=4.58
 
+* MIM load of 43 fF narrows the noise band at the trip point from 560 to
+* about 380 kHz (170 to about 138 uV at tt). It adds about 2 clocks of delay
+* to both preamps alike, which double sampling and the window take out.
+XCG   gain  vss   sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+
 * Power-down parks the stage output on vxs, with the load already off. A clamp
 * to ground would draw current from vxs through XMN whenever the input is high.
 XMPD  gain  pd    vxs   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     as=0.122 ad=0.122 ps=1.42  pd=1.42
