@@ -37,11 +37,12 @@ RAMP_FROM_S = 50.25e-9 + 125 * CLOCK_S
 # Photo charges of the window runs, about 40, 230 and 440 mV of column step
 # at tt, to which the delays are fitted. The window bench's own charge is
 # run as well and held out of the fit, so the model's window is checked
-# against a transistor run that it was not built from. The runs are long
-# enough for a flip near the end of the ramp.
+# against a transistor run that it was not built from. Each run stops
+# about 4 us after its main flip at the slowest corner (22.2 us at 2.3 fC),
+# and the held-out run where the window bench stops.
 FIT_CHARGES   = (0.2, 1.2, 2.3)
 WINDOW_CHARGE = 0.44
-WINDOW_STOP   = "26u"
+WINDOW_STOPS  = {0.2: "10u", 1.2: "18u", 2.3: "26u", WINDOW_CHARGE: "12.05u"}
 
 # The delays are those of the preamps, so the main flip is taken from the
 # replica flip on, not from where the logic arms its stop. A main output
@@ -247,7 +248,7 @@ def main():
              "noise": deck_body((ROOT / "benches/noise.spice").read_text(), ROOT)}
     for charge in FIT_CHARGES + (WINDOW_CHARGE,):
         decks[f"window_{charge:.2f}fC"] = deck_body(window_text, ROOT, charge_fc=charge,
-                                                    stop=WINDOW_STOP, swaps=WINDOW_SWAPS)
+                                                    stop=WINDOW_STOPS[charge], swaps=WINDOW_SWAPS)
     with ThreadPoolExecutor(max_workers=len(decks)) as pool:
         futures = {name: pool.submit(run_deck, name, body, header, netlist, work)
                    for name, body in decks.items()}

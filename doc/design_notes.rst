@@ -268,8 +268,18 @@ tt). The stretch goal of 150 uV was met at 117.0 and 125.6 uV before the
 output clamp of section 4.2, which cuts the preamp's gain at the trip
 point from about 3400 to 360 and widens the noise bandwidth. A clamp of
 W/L 0.42 kept the stretch goal (139 and 145 uV) but took the wake bench to
-1.048 us at tt, over its 1 us limit, so the W/L 1 clamp was kept and the
-stretch goal stays missed.
+1.048 us at tt, over its 1 us limit, so the W/L 1 clamp was kept.
+
+The noise band is narrowed instead at the second stage's gain node, which
+no loop of auto-zero or of the wake passes through. Ideal capacitors of
+15, 30, 60 and 120 fF added there in a copy of the noise deck read 153.8,
+142.2, 126.2 and 107.1 uV at 27 C, against 170.0 uV without. A 43 fF MIM
+capacitor (W = L = 4.3 um) from the gain node to ground narrows the band
+at the trip point from 560 to 365 kHz, and the noise bench reads 136.3 uV
+at 27 C and 140.3 uV at 85 C (signoff sim of the noise bench at tt), so
+the stretch goal is met. The capacitor slows both flips, and the window
+at ff_hot reads 83.7 to 93.1 clocks against 83.3 to 92.9 clocks without it
+(signoff sim of the window bench at ff_hot, 20 seeds).
 
 5.1 Reference noise on the column load
 --------------------------------------
@@ -526,6 +536,15 @@ now reads the column at each preamp's flip. The main delays become 10.9,
 11.4 and 11.8 clocks, and the INL reads -0.18 LSB at ff_hot, -0.17 LSB
 at tt and -0.14 LSB at ss_cold (signoff sim of the model bench at each
 corner, extracted preamp and current control).
+
+The toggle cut at mid-scale misses its 80% stretch goal (75 to 76%). A
+scratch copy of the model's testbench that also counts the reset
+conversion's toggles gives 294 LSB-counter toggles a gated row, of which
+132 come from the reset conversion, which is never gated, against 1280
+ungated (preamp offsets of 0 and 40 mV, no delays). The goal allows 256.
+It would need a window of about 62 clocks, below the 65 clocks that
+n*UT*ln2 alone gives at 2:1, or a reset conversion that counts for fewer
+clocks. No change was made for it.
 
 8.2 Logic bench
 ---------------

@@ -225,3 +225,54 @@ found are listed in the following table, with the second reading's cases
        steps of 40 LSB or more (design notes 8.3).
      - logic bench (dark replica cases); own rows window_report_dark
        and window_report_agreement on transistors
+
+4 Model and logic
+=================
+
+The model bench, the logic bench and the arming mask were read again
+against the rows that judge them, with single runs of the model bench at
+each corner and scratch runs of the logic bench. The cases found are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Case
+     - Severity
+     - Fix
+     - Covering test
+   * - 21
+     - The model bench read each column step when the ramp starts, while
+       the bench's column was still settling by up to 1 mV. The settling
+       was taken for preamp delay, bowed the fitted delay by 1.2 clocks
+       over the ramp, and gave an INL of 1.06 LSB at ff_hot.
+     - high
+     - The step is read at each preamp's flip, as the codes bench does
+       (design notes 8.1).
+     - inl row, every corner; pytest of the step reader
+   * - 22
+     - The logic bench drove the real logic from a behavioural comparator
+       pair, not from the model.
+     - medium
+     - The logic bench and the reset test run the real-number model,
+       whose main output dip after ungating is a parameter.
+     - logic_bench, logic_checks and logic_reset rows
+   * - 23
+     - Every recovery case started its dip at ungating, so a 2-clock
+       arming mask passed the bench as well as the 16-clock one.
+     - medium
+     - Cases with a dip after a short high. The mask covers dips that
+       start up to 14 clocks after ungating, because the stop arms on
+       the synchronised output, and the main_recovery row now allows
+       10 clocks.
+     - pytest with the mask cut to 2 clocks (22 failures); main_recovery
+       row
+   * - 24
+     - A model that holds its main output high between ramps reads a
+       main preamp that is already low at the ramp top one count late.
+     - low
+     - Both model outputs take their level at the ramp top from their
+       crossing.
+     - logic bench case "reset main low at ramp start"

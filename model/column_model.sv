@@ -88,6 +88,19 @@ module column_model (
         if ($value$plusargs("seed=%d", seed)) ;
     end
 
+    // Preamps that decide at their crossing, with no delay, no noise and
+    // no wait after ungating, for benches that place each flip on a count
+    task automatic ideal_preamps();
+        main_delay0   = 0.0;
+        main_delay1   = 0.0;
+        main_delay2   = 0.0;
+        rep_delay0    = 0.0;
+        rep_delay1    = 0.0;
+        rep_delay2    = 0.0;
+        noise_v       = 0.0;
+        ungate_clocks = 0.0;
+    endtask
+
     // Gaussian draw of unit variance
     function automatic real normal();
         normal = $dist_normal(seed, 0, 1000000) / 1.0e6;

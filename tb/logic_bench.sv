@@ -55,21 +55,12 @@ module logic_bench;
 
     always #(ClockNs / 2) clk = !clk;
 
-    // Model settings
-    // The preamps decide at their crossing, with no delay, no noise and no
-    // wait after ungating, so that each flip falls at a known ramp count.
+    // Model settings, so that each flip falls at a known ramp count
     task automatic setup_model();
-        column.clock_ns      = ClockNs;
-        column.lsb_v         = Lsb;
-        column.ramp_step_v   = RampStep;
-        column.main_delay0   = 0.0;
-        column.main_delay1   = 0.0;
-        column.main_delay2   = 0.0;
-        column.rep_delay0    = 0.0;
-        column.rep_delay1    = 0.0;
-        column.rep_delay2    = 0.0;
-        column.noise_v       = 0.0;
-        column.ungate_clocks = 0.0;
+        column.clock_ns    = ClockNs;
+        column.lsb_v       = Lsb;
+        column.ramp_step_v = RampStep;
+        column.ideal_preamps();
     endtask
 
     // Clock limit

@@ -33,16 +33,9 @@ module logic_reset_tb;
     // Rows with the reset flip at count 64, the signal flip at 400, the
     // replica 70 counts ahead and a 4-clock dip after ungating
     initial begin
+        column.ideal_preamps();
         column.lsb_v            = Lsb;
         column.ramp_step_v      = RampStep;
-        column.main_delay0      = 0.0;
-        column.main_delay1      = 0.0;
-        column.main_delay2      = 0.0;
-        column.rep_delay0       = 0.0;
-        column.rep_delay1       = 0.0;
-        column.rep_delay2       = 0.0;
-        column.noise_v          = 0.0;
-        column.ungate_clocks    = 0.0;
         column.main_offset_v    = RampStep - (64 + Fall) * Lsb;
         column.rep_offset_v     = column.main_offset_v + 70 * Lsb;
         column.col_reset_v      = 0.9;
