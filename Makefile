@@ -51,7 +51,7 @@ doc/figures/%_layout.png: build/layout/%.gds doc/figures/layout_png.py
 	$(KLAYOUT_PYTHON) doc/figures/layout_png.py $< $@ 400
 
 # Datasheet plots from the build/signoff folder of one run, named by RUN
-# (e.g. make plots RUN_BUILD=/tmp/ci/build/signoff RUN="CI run on 6cdd6b2")
+# (e.g. make plots RUN_BUILD=/tmp/ci/build/signoff RUN="CI run on COMMIT")
 RUN_BUILD ?= build/signoff
 plots:
 	@test -n "$(RUN)" || { echo "name the run: make plots RUN=..."; exit 1; }

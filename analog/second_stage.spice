@@ -15,8 +15,8 @@ XMN   gain  in    vxs   vss   sky130_fd_pr__nfet_01v8 w=8    l=0.5      as=2.32 
 XMP   gain  vbp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=2    l=2        as=0.58  ad=0.58  ps=4.58  pd=4.58
 
 * MIM load of 43 fF narrows the noise band at the trip point from 560 to
-* about 380 kHz (170 to about 138 uV at tt). It adds about 2 clocks of delay
-* to both preamps alike, which double sampling and the window take out.
+* 365 kHz (170 to 136 uV at tt, 27 C). It delays both flips by 2 to 3.5
+* clocks, which double sampling takes out.
 XCG   gain  vss   sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 
 * Power-down parks the stage output on vxs, with the load already off. A clamp

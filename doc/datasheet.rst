@@ -102,6 +102,11 @@ conversion. TM[1:0] is registered at the start of the reset ramp. TM[0]
 disables gating. TM[1] replaces the code by the window report
 (section 4).
 
+In a gated conversion the LSB counter is loaded at the replica flip, and
+the stop on the main flip is armed 16 clocks after the load. The arming
+acts on the main output after its two-stage synchroniser, so the logic
+ignores a main output dip that starts up to 14 clocks after ungating.
+
 3 Electrical characteristics
 ============================
 
@@ -109,42 +114,41 @@ The following table gives every row of the specification and the
 project's own rows with its limit and its worst figure over the corners
 tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, passives high) and ff_hot
 (ff, 1.9 V, 85 C, passives low), and over 20 mismatch seeds a corner
-where stated. Analog figures come from the CI run on commit 6cdd6b2, on
-the extracted preamp and current control with the second stage and the
-column load as schematics. Model, logic and flow figures come from the
-CI run on commit e6e5134 (wall time 21 min 25 s), where the analog figures read the same,
-and the TM=10 report rows from the CI run on commit 27bc733.
+where stated. The figures come from the CI run on commit 6394518, on the
+extracted preamp and current control with the second stage and the
+column load as schematics.
 
 ================================  ==============  ===============  =========  ==========
 Parameter                         Limit           Worst            Corner     Netlist
 ================================  ==============  ===============  =========  ==========
-Code error, 96 to 224 LSB         within 2 LSB    +1.39 LSB        ss_cold    extracted
-Code error at 960 LSB             within 2 LSB    +1.72 LSB        tt         extracted
-Code error, dark, 9 to 25 LSB     within 2 LSB    -1.16 LSB        tt         extracted
+Code error, 96 to 224 LSB         within 2 LSB    +0.96 LSB        ss_cold    extracted
+Code error at 960 LSB             within 2 LSB    +1.22 LSB        ff_hot     extracted
+Code error, dark, 9 to 26 LSB     within 2 LSB    -1.27 LSB        ff_hot     extracted
 Gated minus ungated code          within 1 LSB    0                tt         extracted
-Prediction window, 20 seeds       32 to 96 clk    92.9 clk         ff_hot     extracted
+Prediction window, 20 seeds       32 to 96 clk    93.1 clk         ff_hot     extracted
 Main tail 100 ns after ungating   within 2%       +0.36%           ss_cold    extracted
-Main output dip after ungating    12 clk max      0                all        extracted
+Main output dip after ungating    10 clk max      0                all        extracted
 Gated share of main channel       10% max         1.74%            ff_hot     extracted
 Wake to ready for auto-zero       1 us max        1.949 us (MISS)  ss_cold    extracted
 Wake at ss, 1.9 V, -20 C          1 us max        0.911 us         ss         extracted
 Start-up from a supply ramp       5 us max        1.90 us          ss_cold    extracted
-Phase margin, every loop          60 deg min      76.5 deg         ff_hot     extracted
+Phase margin, every loop          60 deg min      79.8 deg         ff_hot     extracted
 vx and vxs settling               within 10 mV    15.4 mV (MISS)   ss_cold    extracted
-Input-referred noise (estimate)   300 uV max      174.7 uV         tt, 85 C   extracted
+Input-referred noise (estimate)   300 uV max      140.3 uV         tt, 85 C   extracted
+Noise, stretch goal               150 uV max      140.3 uV         tt, 85 C   extracted
 Analog power, all blocks on       25 uW max       20.5 uW          tt         extracted
 Power-down current                50 nA max       0.83 nA          ff_hot     extracted
 Tail headroom in auto-zero        0.15 V min      0.189 V          ss_cold    extracted
-Auto-zero from power-down         within 5 mV     +1.01 mV         ss_cold    extracted
+Auto-zero from power-down         within 5 mV     +1.00 mV         ss_cold    extracted
 Replica releases at threshold     0               0                all        extracted
-DNL, full ramp                    within 0.5 LSB  -0.13 LSB        tt         model
-INL, full ramp                    within 1 LSB    1.06 LSB (MISS)  ff_hot     model
-Model minus transistor window     within 4 clk    -0.12 clk        ss_cold    model
+DNL, full ramp                    within 0.5 LSB  -0.12 LSB        all        model
+INL, full ramp                    within 1 LSB    -0.19 LSB        ff_hot     model
+Model minus transistor window     within 4 clk    -0.40 clk        ss_cold    model
 LSB toggles cut at mid-scale      80% (stretch)   74.9%            ff_hot     model
 TM=10 report, dark column         0               0                tt         extracted
-TM=10 report minus window, 160    within 2 clk    -0.47 clk        tt         extracted
+TM=10 report minus window, 160    within 2 clk    -0.71 clk        tt         extracted
 Logic bench failures              0               0                            logic
-Logic bench checks                100 min         758                          logic
+Logic bench checks                100 min         794                          logic
 Outputs unknown after reset       0               0                            logic
 Setup slack, slow and fast        0 ns min        10.45 ns         slow       flow
 Hold slack, slow and fast         0 ns min        0.127 ns         fast       flow
@@ -158,7 +162,7 @@ The code error against the ideal code is shown in the following plot.
 4 Prediction window and its screen
 ==================================
 
-The replica flips 73 to 93 LSB clocks before the main preamp over every
+The replica flips 74 to 94 LSB clocks before the main preamp over every
 corner and seed, as shown in the following plot. The window is its
 offset at 2:1 (37 to 43 mV, section 5) in LSB, plus the difference of the
 two flip delays.
@@ -172,14 +176,14 @@ threshold lies up to 22 LSB above the ramp top, a pixel step of less than
 that also reads 0. A production screen on the window report therefore
 needs pixel steps of 40 LSB or more, and reads a stuck or dead replica as
 0 or 127. On transistors with the real logic at tt, a dark column reports 0
-and a column at 160 LSB reports 81, against a window of 81.47 clocks on its
+and a column at 160 LSB reports 81, against a window of 81.71 clocks on its
 comparator outputs.
 
 5 Offsets after auto-zero
 =========================
 
 The following table gives the offsets of the drawn preamp, input-referred
-at the pins, over 20 mismatch seeds at each corner (CI run on 6cdd6b2).
+at the pins, over 20 mismatch seeds at each corner (CI run on 6394518).
 
 ==========  =====================  ====================
 Corner      Replica at 2:1 (mV)    Main residual (mV)
@@ -197,9 +201,11 @@ analysis. The main comparator is held at its crossing with the auto-zero
 and sample switches open, its .noise output at the second-stage gain node
 is referred to the column line by the flat-band gain, and the spectrum is
 weighted by the double-sampling transfer (4 sin^2(pi f T) with T = 5 us).
-The pixel's own noise is excluded. The estimate is 170.0 uV rms at 27 C
-and 174.7 uV at 85 C, against 300 uV. The density at the input and after
-double sampling is shown in the following plot.
+The pixel's own noise is excluded. The estimate is 136.3 uV rms at 27 C
+and 140.3 uV at 85 C, against 300 uV and the 150 uV stretch goal. A 43 fF
+load on each second stage's gain node sets the noise band (365 kHz at the
+trip point). The density at the input and after double sampling is shown
+in the following plot.
 
 .. image:: figures/noise_density.png
 
@@ -258,12 +264,10 @@ full rules and LVS. The layouts are shown below.
   into its gate line, so the tails are sampled 2.3 mV off.
 - vx and vxs settle to 15.4 mV at ss_cold 16 clocks after a gating step,
   against 10 mV.
-- INL reads 1.06 LSB at ff_hot in the model, because the main preamp's
-  flip delay bows by 1.2 clocks over the ramp. The full-scale code error
-  on transistors (+1.44 LSB at ff_hot) shows the same bow.
-- The prediction window at ff_hot stands 3.1 clocks from its 96-clock
+- The prediction window at ff_hot stands 2.9 clocks from its 96-clock
   limit.
-- The LSB-counter toggle cut at mid-scale is 74.9 to 75.8%, short of the
-  80% stretch goal, and the noise estimate misses the 150 uV stretch goal.
+- The LSB-counter toggle cut at mid-scale is 74.9 to 75.7%, short of the
+  80% stretch goal. The reset conversion, which is never gated, gives 132
+  of the 294 toggles of a gated row.
 - The second stage and the column load are not drawn. The noise figure is
   an estimate from .noise.

@@ -277,9 +277,12 @@ no loop of auto-zero or of the wake passes through. Ideal capacitors of
 capacitor (W = L = 4.3 um) from the gain node to ground narrows the band
 at the trip point from 560 to 365 kHz, and the noise bench reads 136.3 uV
 at 27 C and 140.3 uV at 85 C (signoff sim of the noise bench at tt), so
-the stretch goal is met. The capacitor slows both flips, and the window
-at ff_hot reads 83.7 to 93.1 clocks against 83.3 to 92.9 clocks without it
-(signoff sim of the window bench at ff_hot, 20 seeds).
+the stretch goal is met. The capacitor slows both flips. The main delay
+after the crossing grows by 2.3 clocks at ff_hot and 3.5 clocks at
+ss_cold (model bench, 10.9 to 11.8 clocks before and 13.2 to 14.1 clocks
+after at ff_hot), and the window at ff_hot reads 83.7 to 93.1 clocks
+against 83.3 to 92.9 clocks without it (signoff sim of the window bench at
+ff_hot, 20 seeds, and the CI run on commit 6394518).
 
 5.1 Reference noise on the column load
 --------------------------------------
@@ -417,10 +420,12 @@ window runs, extracted, and none is kept.
 - Three of the five segments of the vx drop string shorted during the
   boost: no change.
 
-The new track order moved other rows as well. In the CI run on commit
-6cdd6b2 the codes at ss_cold read +0.65 to +1.39 LSB (+0.18 to +0.76 LSB
-on 59063ab) and the full-scale code at tt +1.72 LSB (+0.64 LSB). Both stay
-within 2 LSB. The cause was not traced.
+The new track order moved other rows as well. In a clean-clone CI run of
+the circuits that commit 171abf1 holds, the codes at ss_cold read +0.65 to
++1.39 LSB (+0.18 to +0.76 LSB on 59063ab) and the full-scale code at tt
++1.72 LSB (+0.64 LSB). Both stay within 2 LSB. The cause was not traced.
+With the gain-node capacitor of section 5 they read +0.39 to +0.96 LSB
+and +0.84 LSB (CI run on commit 6394518).
 
 The level restore's NMOS on ground instead of vxs also removes a 48 mV
 step of vxs at each flip, which kicks pg by 2% through the follower
@@ -586,9 +591,9 @@ well. The screen holds for pixel steps of 40 LSB or more.
 
 benches/window_report.spice converts one row of three columns on
 transistors with the real logic (d_cosim) at TM=10: a dark one and two
-at 160 and 224 LSB. At tt (CI run on commit 27bc733) the dark
+at 160 and 224 LSB. At tt (CI run on commit 6394518) the dark
 column reads 0, and the column at 160 LSB reads 81 against a window of
-81.47 clocks measured on its comparator outputs in the same run.
+81.71 clocks measured on its comparator outputs in the same run.
 
 8.4 Flow
 --------
@@ -598,3 +603,30 @@ flow on sky130hd at 50 MHz, with the slow (ss, 100 C, 1.60 V) and fast
 (ff, -40 C, 1.95 V) Liberty files, a 5% derate and a hold margin of
 0.1 ns. benches/flow.py reads the slack of each corner from the flow's
 final report and the violation count after detailed routing.
+
+9 Run time
+==========
+
+.ci/run on a clean clone of commit 6394518 took 44 min 57 s on this
+host, with 17010 s of user time over its 8 cores, against the 30 minutes
+wanted. The same benches, without the gain-node capacitor and the logic
+bench around the model, took 24 min 43 s in the CI run of the tree of
+commit 171abf1 on the host of that session. The column's spec group
+takes 36 min, and its runs add up to 31 min of 8 runs at once, so it is
+bound by the total run time and not by the order of the runs.
+
+The whole-column decks are the costly runs. The codes deck with its
+three columns ran for 1010 s alone at tt. Cut to 4 us, it took 333 s
+against 53 s for the same deck with one column, over the same 10.5k
+timepoints, so a column costs about twice as much again for each column
+beside it. The 43 fF capacitor is not the cause (1019 s with it, 1005 s
+without, full codes deck at tt). ngspice's KLU solver stops at the first
+nanoseconds with a time step too small, on both decks. Two changes cut
+the time. The own rows of the longest benches come first, so that their
+runs start earlier, and the model bench stops each window run about 4 us
+after its main flip. Together they took the spec group from 39.5 min (a
+signoff run before them) to 35.9 min (the CI run). Not tried
+yet: one column a run for the codes, dark-code and window-report decks,
+and an extraction of the preamp that merges its 60 parallel pair fingers,
+each of which is simulated as its own device.
+

@@ -4,7 +4,7 @@ wane-slope is one column of a 10-bit single-slope ADC for an always-on,
 duty-cycled CMOS image sensor on SKY130 at 1.8 V. Two identical PMOS-input
 preamps watch the same ramp and column line. The replica is auto-zeroed at
 a 1:1 mirror and run at 2:1, so it trips n*UT*ln2 (about 33 mV at the
-gates, 74 to 93 clocks with its delays) before the main one. Until it trips, the main preamp's tail and
+gates, 74 to 94 clocks with its delays) before the main one. Until it trips, the main preamp's tail and
 the column's LSB counter are held off. A reset conversion always runs
 ungated, and digital double sampling subtracts it from the signal
 conversion. The analog blocks are hand-written SPICE on pfet_01v8,
@@ -62,72 +62,66 @@ made by `make figures` from the GDS that `make layout` writes.
 ## 2 Results
 
 The figures below come from the `signoff run` of every configuration
-inside `.ci/run`, on a clean clone of commit 6cdd6b2 with an empty HOME
-(wall time 18 min 33 s; verdicts SIGNOFF OPEN for the column, SIGNOFF PASS
+inside `.ci/run`, on a clean clone of commit 6394518 with an empty HOME
+(wall time 44 min 57 s, over the 30 minutes wanted, see signoff/pending; verdicts SIGNOFF OPEN for the column, SIGNOFF PASS
 for the preamp and the current control). Every column bench simulates the
 extracted preamp and current control, with the second stage and the
 column load as schematics. Each figure is the worst over the corners that
 its row names (tt; ss_cold at 1.7 V and -20 C; ff_hot at 1.9 V and 85 C),
-and over 20 mismatch seeds a corner where the row says so. The model,
-logic and flow rows come from the CI run on commit e6e5134 (wall time
-21 min 25 s, same verdicts), where every analog figure reads as on 6cdd6b2.
-The window_report rows come from the CI run on commit 27bc733 (wall time
-29 min 51 s, same verdicts). The datasheet (doc/datasheet.rst) gives the
-same table with its plots.
+and over 20 mismatch seeds a corner where the row says so. The datasheet
+(doc/datasheet.rst) gives the same table with its plots.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| column_tt and codes at 96, 160, 224 LSB (LSB) | within 2 | -0.06 to +0.41 | +0.65 to +1.39 | +0.26 to +0.63 | met |
+| column_tt and codes at 96, 160, 224 LSB (LSB) | within 2 | -0.07 to +0.40 | +0.39 to +0.96 | -0.37 to +0.51 | met |
 | gating, gated minus ungated code (LSB) | within 1 | 0 | | | met |
-| window, 20 seeds a corner (clocks) | 32 to 96 | 74.0 to 87.5 | 72.9 to 87.9 | 83.3 to 92.9 | met |
-| tail_settling (%) | within 2 | -0.02 | +0.36 | -0.11 | met |
-| wake (us) | at most 1 | 0.912 | 1.949 | 0.909 | missed at ss_cold, open |
+| window, 20 seeds a corner (clocks) | 32 to 96 | 75.8 to 87.1 | 74.3 to 87.3 | 83.7 to 93.1 | met |
+| tail_settling (%) | within 2 | -0.04 | +0.36 | -0.12 | met |
+| wake (us) | at most 1 | 0.912 | 1.949 | 0.905 | missed at ss_cold, open |
 | startup (us) | at most 5 | 1.54 | 1.90 | 1.38 | met |
-| stability, every loop (deg) | at least 60 | 80.0 | 85.6 | 76.5 | met |
-| noise, after double sampling, .noise estimate (uV) | at most 300 | 170.0 at 27 C, 174.7 at 85 C | | | met; stretch 150 missed |
+| stability, every loop (deg) | at least 60 | 85.0 | 82.8 | 79.8 | met |
+| noise, after double sampling, .noise estimate (uV) | at most 300 | 136.3 at 27 C, 140.3 at 85 C | | | met; stretch 150 met |
 | power, all blocks on (uW) | at most 25 | 20.5 | | | met |
 | pd_current (nA) | at most 50 | | | 0.83 | met |
 | tail_headroom, own row (V) | at least 0.15 | 0.217 | 0.189 | 0.240 | met |
-| full_scale at 960 LSB, own row (LSB) | within 2 | +1.72 | +1.29 | +1.44 | met |
-| az_from_power_down, own row (mV) | within 5 | -0.06 | +1.01 | 0.00 | met |
-| dark_codes, 9 to 25 LSB, own row (LSB) | within 2 | -1.16 to -0.02 | 0.00 to +0.18 | -0.27 to -0.04 | met |
+| full_scale at 960 LSB, own row (LSB) | within 2 | +0.84 | +0.78 | +1.22 | met |
+| az_from_power_down, own row (mV) | within 5 | -0.05 | +1.00 | 0.00 | met |
+| dark_codes, 9 to 25 LSB, own row (LSB) | within 2 | -0.15 to -0.01 | -0.01 to +0.19 | -1.27 to -0.04 | met |
 | replica_chatter, releases in the ramp holds, own row | at most 0 | 0 | 0 | 0 | met |
 | gated_share, main channel while gated, own row (%) | at most 10 | 1.10 | 0.67 | 1.74 | met |
 | rail_settling, vx and vxs, own row (mV) | within 10 | 8.3 | 15.4 | 4.9 | missed at ss_cold, open |
 | wake_high_supply, ss at 1.9 V and -20 C, own row (us) | at most 1 | | 0.911 | | met |
-| main_recovery, dip after ungating, 20 seeds, own row (clocks) | at most 12 | 0 | 0 | 0 | met |
+| main_recovery, dip after ungating, 20 seeds, own row (clocks) | at most 10 | 0 | 0 | 0 | met |
 | preamp replica_offset, 20 seeds, block row (mV) | 25 to 45 | 37.9 to 41.5 | 37.4 to 41.9 | 39.9 to 42.9 | met |
 | preamp main_offset, 20 seeds, block row (mV) | within 2 | -0.19 to +0.22 | -0.02 to +1.20 | -0.24 to -0.14 | met |
 | current_control gated_tail, block row (%) | at most 10 | 1.80 | 1.00 | 2.85 | met |
-| dnl, model (LSB) | within 0.5 | -0.13 | -0.13 | +0.13 | met |
-| inl, model (LSB) | within 1 | 0.72 | 0.52 | 1.06 | missed at ff_hot, open |
-| model_agreement, model minus transistor window (clocks) | within 4 | -0.09 | -0.12 | -0.10 | met |
-| toggle_cut at mid-scale, model, stretch (%) | at least 80 | 75.8 | 75.6 | 74.9 | stretch missed |
+| dnl, model (LSB) | within 0.5 | -0.12 | -0.12 | -0.12 | met |
+| inl, model (LSB) | within 1 | +0.12 | -0.13 | -0.19 | met |
+| model_agreement, model minus transistor window (clocks) | within 4 | -0.22 | -0.40 | -0.38 | met |
+| toggle_cut at mid-scale, model, stretch (%) | at least 80 | 75.7 | 75.4 | 74.9 | stretch missed |
 | model_window, own row (clocks) | 32 to 96 | 81.0 | | | met |
 | window_report_dark, TM=10 report of a dark column, own row (clocks) | 0 | 0 | | | met |
-| window_report_agreement, report minus window at 160 LSB, own row (clocks) | within 2 | -0.47 | | | met |
-| logic_bench failures, checks, reset unknowns | 0, 100 min, 0 | 0, 758, 0 | | | met |
+| window_report_agreement, report minus window at 160 LSB, own row (clocks) | within 2 | -0.71 | | | met |
+| logic_bench failures, checks, reset unknowns | 0, 100 min, 0 | 0, 794, 0 | | | met |
 | flow setup and hold slack (ns), route violations | 0 min, 0 min, 0 | 10.45, 0.127, 0 | | | met |
 
 Both drawn blocks pass DRC (the kit's KLayout deck and Magic's full
 rules) and LVS, and their planted faults (a replica mirror that never
 leaves 1:1, a crossed pair finger, a C_B plate driven the wrong way) are
-each caught. The preamp measures 3102 um2 and the current control
-12248 um2. The stability figure is the lowest phase margin of the
-auto-zero loop, the vx and vxs rails in auto-zero, at the trip point and
-at a rail, and the reference loop (loop gain below one at every
-frequency, reported as 180 degrees), each opened at one device in a copy
-of the netlist under test with the real preamps and second stages as
-loads. The noise figure is an estimate from .noise, input-referred after
-double sampling, because ngspice has no periodic noise analysis. The wake
-and rail settling rows are missed on the extracted core at ss_cold, and
-signoff/pending gives their figures and the attempts made. The window at
-ff_hot stands 3.1 clocks from its limit. The track order of the current
-control that brought the wake at 1.9 V within its limit also moved the
-codes at ss_cold up by as much as 0.6 LSB and the full-scale code at tt by
-1.1 LSB against the run on 59063ab (design notes 6.7). The runs at the
-crossings of the ranges (`make crossings`) are tabulated in the design
-notes.
+each caught, as are the column's (the replica fault seen through the
+model's window, and a lost carry from the LSB counter). The preamp
+measures 3102 um2 and the current control 12248 um2. The stability figure
+is the lowest phase margin of the auto-zero loop, the vx and vxs rails in
+auto-zero, at the trip point and at a rail, and the reference loop (loop
+gain below one at every frequency, reported as 180 degrees), each opened
+at one device in a copy of the netlist under test with the real preamps
+and second stages as loads. The noise figure is an estimate from .noise,
+input-referred after double sampling, because ngspice has no periodic
+noise analysis. The wake and rail settling rows are missed on the
+extracted core at ss_cold, and signoff/pending gives their figures and the
+attempts made. The window at ff_hot stands 2.9 clocks from its limit.
+The runs at the crossings of the ranges (`make crossings`) are tabulated
+in the design notes, from an earlier tree.
 
 ## 3 Commands
 
@@ -140,7 +134,7 @@ codes as a table.
     make            # logic images for d_cosim and the logic bench
     make layout     # GDS of the drawn blocks in build/layout/, from Magic
     make figures    # layout pictures in doc/figures/, from the GDS (KLayout)
-    make plots RUN="CI run on ..." RUN_BUILD=...   # datasheet plots from one run's build/signoff
+    make plots RUN="CI run on ..." RUN_BUILD=...   # datasheet plots from one run's build/signoff (matplotlib)
     make convert    # three codes at tt
     make check      # pytest, then signoff run on signoff/*.toml
     make crossings  # short benches at the range crossings, outside CI
