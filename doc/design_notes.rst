@@ -557,7 +557,7 @@ clocks. No change was made for it.
 tb/logic_bench.sv runs the real-number model, with its real row_timer
 and column_ctrl. Each row sets the model's column levels and offsets so
 that each preamp falls 0.4 clock into a chosen ramp count, with no delay
-and no noise. Its 794 checks cover the 128 LSB load phases, the lap bit,
+and no noise. Its 794 checks (CI run on commit 6394518) cover the 128 LSB load phases, the lap bit,
 the clamps at codes 0 and 1023, reset counts of 0, 64 and 127, the four
 test modes, power-down during a conversion and the dark replica.
 tb/logic_reset_tb.sv counts unknown outputs after reset (none).
