@@ -89,12 +89,25 @@ crossings: all layout
 	    done; \
 	done
 
-# Every configuration, whole; SIGNOFF FAIL and ERROR exit non-zero
+# Every configuration, whole; SIGNOFF FAIL and ERROR exit non-zero. The
+# configurations run at once, so that the preamp's and the current
+# control's runs fill the cores that the column's last long runs leave
+# idle; each one's output is printed whole when all have ended.
 signoff: all layout
 	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    rm -f build/$$name.signoff.log build/$$name.signoff.status; \
+	    ( $(SIGNOFF) run $$config > build/$$name.signoff.log 2>&1; \
+	      echo $$? > build/$$name.signoff.status ) & \
+	done; wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
 	    echo "signoff run $$config"; \
-	    $(SIGNOFF) run $$config || exit 1; \
-	done
+	    cat build/$$name.signoff.log; \
+	    test "$$(cat build/$$name.signoff.status 2>/dev/null)" = 0 || status=1; \
+	done; \
+	exit $$status
 
 check: test signoff
 

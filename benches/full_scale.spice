@@ -41,8 +41,10 @@ Bcode_0 code_0 0 V = v(c0_0) + 2*v(c0_1) + 4*v(c0_2) + 8*v(c0_3) + 16*v(c0_4)
 .control
 set num_threads=1
 save col_0 code_0 cmp_main_0
-* Runs to cycle 1400, past the main flip and the code register
-tran 2n 28.05u
+* Runs to cycle 1400, past the main flip and the code register. A 1 ns
+* step: with 2 ns the error read 0.31 and 1.28 LSB at tt and ss_cold, with
+* 1 ns 0.28 and 1.46, and with 0.5 ns 0.23 and 1.49 (design notes 9).
+tran 1n 28.05u
 
 * Column level as each conversion resolves it: the mean over the 32 clocks
 * before the main flip, and the lowest level during the signal ramp

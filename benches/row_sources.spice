@@ -12,11 +12,27 @@ Vdd    vdd   0 {vdd}
 Vddd   vddd  0 {vddd}
 
 * ---------------------------------------------------------------------------
-* 50 MHz clock and reset, through the clock driver's impedance
+* 50 MHz clock and reset
 * ---------------------------------------------------------------------------
-Vclk   clk_source 0 pulse(0 {vddd} 10n 0.5n 0.5n 9.5n 20n)
-Rclk   clk_source clk 200
-Cclk   clk   0 20f
+* The clock is made in the digital domain, because it drives nothing but
+* the logic. An analog clock forced four solver breakpoints a cycle: the
+* codes deck at tt took 28.7k timepoints and 1010 s with it, and 7.2k
+* timepoints and 201 s with this one, for codes within 0.04 LSB (design
+* notes 9). An init_phase of -4.5 degrees puts its rising edges on the
+* cycle edges, 10.25 ns + n * 20 ns; pd falls at 51.35 ns against 51.41 ns
+* with the analog clock. The clock is held low until 45 ns, in reset and
+* before the first edge after reset release, so that the logic sees a low
+* clock at the operating point, as with the analog clock. A free-running
+* oscillator there made the operating point fail at ss_cold and fall back
+* to a transient solution at every event pass at t = 0.
+Vosc    osc_control 0 1
+aosc    osc_control d_osc clock
+.model clock d_osc cntl_array=[0 1] freq_array=[50e6 50e6] duty_cycle=0.5
++ init_phase=-4.5 rise_delay=10p fall_delay=10p
+Vclk_en clk_enable 0 pwl(0 0 45n 0 45.5n {vddd})
+aclk_en [clk_enable] [d_clk_enable] to_logic
+aclk    [d_osc d_clk_enable] d_clk clock_gate
+.model clock_gate d_and rise_delay=1p fall_delay=1p
 Vrst   rst_n 0 pwl(0 0 35n 0 35.5n {vddd})
 Vstart start 0 {vddd}
 
@@ -49,11 +65,11 @@ Cramp  ramp  0 200f
 * ---------------------------------------------------------------------------
 * Inputs per column k: tm1_k tm0_k cmp_main_k cmp_rep_k. Outputs: the row
 * timer's pd sample precharge az skew tx, then per column gate_main gate_rep code[9:0].
-aadc [clk rst_n start
+aadc [rst_n start
 +     tm1_0 tm0_0 cmp_main_0 cmp_rep_0
 +     tm1_1 tm0_1 cmp_main_1 cmp_rep_1
 +     tm1_2 tm0_2 cmp_main_2 cmp_rep_2]
-+    [d_clk d_rst_n d_start
++    [d_rst_n d_start
 +     d_tm1_0 d_tm0_0 d_cmp_main_0 d_cmp_rep_0
 +     d_tm1_1 d_tm0_1 d_cmp_main_1 d_cmp_rep_1
 +     d_tm1_2 d_tm0_2 d_cmp_main_2 d_cmp_rep_2] to_logic

@@ -113,11 +113,35 @@ agateff d_gate_next d_clk null null d_gate null sync_low
 agateout [d_gate] [gate_main] from_logic
 .model from_logic dac_bridge out_low=0 out_high={vddd} t_rise=200p t_fall=200p
 
+* Stop: 17 clocks after the replica is seen, which is 19 to 20 clocks after
+* its flip and so no earlier than the arming of the main flip below, the
+* run may end once the main output is low. The measurements need nothing
+* later.
+aarm1  d_seen  d_clk null null d_arm1  null sync_low
+aarm2  d_arm1  d_clk null null d_arm2  null sync_low
+aarm3  d_arm2  d_clk null null d_arm3  null sync_low
+aarm4  d_arm3  d_clk null null d_arm4  null sync_low
+aarm5  d_arm4  d_clk null null d_arm5  null sync_low
+aarm6  d_arm5  d_clk null null d_arm6  null sync_low
+aarm7  d_arm6  d_clk null null d_arm7  null sync_low
+aarm8  d_arm7  d_clk null null d_arm8  null sync_low
+aarm9  d_arm8  d_clk null null d_arm9  null sync_low
+aarm10 d_arm9  d_clk null null d_arm10 null sync_low
+aarm11 d_arm10 d_clk null null d_arm11 null sync_low
+aarm12 d_arm11 d_clk null null d_arm12 null sync_low
+aarm13 d_arm12 d_clk null null d_arm13 null sync_low
+aarm14 d_arm13 d_clk null null d_arm14 null sync_low
+aarm15 d_arm14 d_clk null null d_arm15 null sync_low
+aarm16 d_arm15 d_clk null null d_arm16 null sync_low
+aarm17 d_arm16 d_clk null null d_arm17 null sync_low
+aarmout [d_arm17] [stop_armed] from_logic
+
 .control
 set num_threads=1
-save col cmp_main cmp_rep gate_main vddd
-* Runs to cycle 600. At ss_cold some mismatch samples transfer the photo
-* charge slowly, and the main flip came as late as cycle 495.
+save col cmp_main cmp_rep gate_main vddd stop_armed
+* Runs to cycle 600 at most. At ss_cold some mismatch samples transfer the
+* photo charge slowly, and the main flip came as late as cycle 495.
+stop when v(stop_armed) > 0.5 when v(cmp_main) < 0.2
 tran 2n 12.05u
 
 * Column step from the auto-zero level to the ramp start

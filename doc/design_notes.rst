@@ -612,21 +612,63 @@ host, with 17010 s of user time over its 8 cores, against the 30 minutes
 wanted. The same benches, without the gain-node capacitor and the logic
 bench around the model, took 24 min 43 s in the CI run of the tree of
 commit 171abf1 on the host of that session. The column's spec group
-takes 36 min, and its runs add up to 31 min of 8 runs at once, so it is
-bound by the total run time and not by the order of the runs.
+took 36 min, and its runs added up to 31 min of 8 runs at once, so it
+was bound by the total run time and not by the order of the runs.
 
-The whole-column decks are the costly runs. The codes deck with its
-three columns ran for 1010 s alone at tt. Cut to 4 us, it took 333 s
-against 53 s for the same deck with one column, over the same 10.5k
-timepoints, so a column costs about twice as much again for each column
-beside it. The 43 fF capacitor is not the cause (1019 s with it, 1005 s
-without, full codes deck at tt). ngspice's KLU solver stops at the first
-nanoseconds with a time step too small, on both decks. Two changes cut
-the time. The own rows of the longest benches come first, so that their
-runs start earlier, and the model bench stops each window run about 4 us
-after its main flip. Together they took the spec group from 39.5 min (a
-signoff run before them) to 35.9 min (the CI run). Not tried
-yet: one column a run for the codes, dark-code and window-report decks,
-and an extraction of the preamp that merges its 60 parallel pair fingers,
-each of which is simulated as its own device.
+9.1 The analog clock of the row benches
+---------------------------------------
 
+Cause. The codes, dark-code, full-scale, gating and window-report decks
+share benches/row_sources.spice, whose 50 MHz clock was a pulse source
+with 0.5 ns edges. It drives nothing but the logic's input bridge, yet
+each of its four corners a cycle was a solver breakpoint. The codes deck
+at tt took 28.7k timepoints over 12.45 us in the CI run on 6394518. A
+copy with the clock made in the digital domain (a d_osc, as the window
+bench already had) took 7.2k timepoints and 201 s, against about 1000 s
+(scratch runs; the three-column deck cut to 4.5 us took 250 s and 69 s).
+An earlier estimate here, that a column cost about twice as much again
+for each column beside it, compared decks over the same timepoints; the
+timepoints were the cost.
+
+Fix. row_sources.spice makes the clock with a d_osc, held low until
+45 ns. A free-running d_osc at t = 0 made the operating point fail at
+ss_cold: every event pass at t = 0 fell back to a transient operating
+point, and the codes deck at ss_cold ran for over 25 minutes (signoff run
+on the working tree, stopped). With the clock held low in reset, as the
+analog clock was, the first gmin step converges (scratch run, ss_cold).
+The first edge after reset release stays at 50.25 ns; pd falls at
+51.35 ns against 51.41 ns before.
+
+The figures move by what the solver's step allows. The codes at tt read
++0.12, +0.39 and -0.08 LSB with the digital clock and +0.15, +0.40 and
+-0.07 LSB with the analog one. The column line reads 0.8 to 1.2 mV higher
+at both samples, so the double-sampled step moves by less than 0.3 mV.
+With a 1 ns step the codes move by about 0.1 LSB (tt +0.23, +0.50,
++0.04; ss_cold +0.76, +0.54, +0.18 against +0.85, +0.65, +0.24 at 2 ns)
+and the dark codes by 0.03 LSB (ff_hot -1.29 against -1.25), so those
+decks keep their 2 ns step. The full-scale error moved most: 0.31 and
+1.28 LSB at tt and ss_cold with a 2 ns step, 0.28 and 1.46 with 1 ns,
+0.23 and 1.49 with 0.5 ns, against 0.84 and 0.78 with the analog clock
+in the CI run on 6394518. Its limit is 2 LSB, so the full-scale deck now
+runs with a 1 ns step. All of these are scratch runs on copies of the
+signoff run's decks.
+
+9.2 Other cuts
+--------------
+
+- The model bench's density runs spent 60% of their time in the
+  testbench's toggle count, a loop at every clock edge. It now counts in
+  the toggles mode only; a 1/32 share of the density test took 4.9 s
+  against 12.7 s, with the same codes, and the toggle counts are
+  unchanged (294 gated, 1280 ungated at 512 LSB).
+- The window bench stops once the main output is low, 17 clocks after
+  the replica is seen, which is no earlier than the arming of the main
+  flip that it measures. A run at tt sample 1 took 39.5 s against 48.5 s
+  with the same window (80.84 clocks); the 20 samples at tt read 75.74
+  to 87.08 clocks, as in the CI run on 6394518 (75.8 to 87.1).
+- `make signoff` runs the three configurations at once, so that the
+  preamp's and the current control's runs fill the cores that the
+  column's last long runs leave idle.
+- Earlier: the own rows of the longest benches come first, and the model
+  bench stops each window run about 4 us after its main flip. ngspice's
+  KLU solver stops at the first nanoseconds with a time step too small.

@@ -18,12 +18,15 @@ module model_tb;
 
     always #10 clk = ~clk;
 
-    // LSB counter toggles, every bit that changes at an edge
+    // LSB counter toggles, every bit that changes at an edge. Counted in
+    // the toggles mode only: this loop at every edge took 60% of a density
+    // run's time.
     logic [6:0] lsb_last = '0;
     logic [6:0] lsb_changed;
     integer     toggles = 0;
+    logic       count_toggles = 1'b0;
 
-    always @(negedge clk) begin
+    always @(negedge clk) if (count_toggles) begin
         lsb_changed = dut.control.lsb_count ^ lsb_last;
         for (int bit_index = 0; bit_index < 7; bit_index++)
             toggles = toggles + lsb_changed[bit_index];
@@ -97,6 +100,7 @@ module model_tb;
             end
         end else if (mode == "toggles") begin
             if (!$value$plusargs("drop_v=%f", drop_v)) $fatal(1, "no +drop_v");
+            count_toggles = 1'b1;
             tm = 2'b00;
             row(drop_v);
             toggles = 0;
