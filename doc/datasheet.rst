@@ -114,16 +114,16 @@ The following table gives every row of the specification and the
 project's own rows with its limit and its worst figure over the corners
 tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, passives high) and ff_hot
 (ff, 1.9 V, 85 C, passives low), and over 20 mismatch seeds a corner
-where stated. The figures come from the CI run on commit 6394518, on the
+where stated. The figures come from the CI run on commit e530827, on the
 extracted preamp and current control with the second stage and the
 column load as schematics.
 
 ================================  ==============  ===============  =========  ==========
 Parameter                         Limit           Worst            Corner     Netlist
 ================================  ==============  ===============  =========  ==========
-Code error, 96 to 224 LSB         within 2 LSB    +0.96 LSB        ss_cold    extracted
-Code error at 960 LSB             within 2 LSB    +1.22 LSB        ff_hot     extracted
-Code error, dark, 9 to 26 LSB     within 2 LSB    -1.27 LSB        ff_hot     extracted
+Code error, 96 to 224 LSB         within 2 LSB    +0.85 LSB        ss_cold    extracted
+Code error at 960 LSB             within 2 LSB    +1.46 LSB        ss_cold    extracted
+Code error, dark, 9 to 26 LSB     within 2 LSB    -1.25 LSB        ff_hot     extracted
 Gated minus ungated code          within 1 LSB    0                tt         extracted
 Prediction window, 20 seeds       32 to 96 clk    93.1 clk         ff_hot     extracted
 Main tail 100 ns after ungating   within 2%       +0.36%           ss_cold    extracted
@@ -143,10 +143,10 @@ Auto-zero from power-down         within 5 mV     +1.00 mV         ss_cold    ex
 Replica releases at threshold     0               0                all        extracted
 DNL, full ramp                    within 0.5 LSB  -0.12 LSB        all        model
 INL, full ramp                    within 1 LSB    -0.19 LSB        ff_hot     model
-Model minus transistor window     within 4 clk    -0.40 clk        ss_cold    model
+Model minus transistor window     within 4 clk    -0.41 clk        ss_cold    model
 LSB toggles cut at mid-scale      80% (stretch)   74.9%            ff_hot     model
 TM=10 report, dark column         0               0                tt         extracted
-TM=10 report minus window, 160    within 2 clk    -0.71 clk        tt         extracted
+TM=10 report minus window, 160    within 2 clk    +0.29 clk        tt         extracted
 Logic bench failures              0               0                            logic
 Logic bench checks                100 min         794                          logic
 Outputs unknown after reset       0               0                            logic
@@ -176,14 +176,14 @@ threshold lies up to 22 LSB above the ramp top, a pixel step of less than
 that also reads 0. A production screen on the window report therefore
 needs pixel steps of 40 LSB or more, and reads a stuck or dead replica as
 0 or 127. On transistors with the real logic at tt, a dark column reports 0
-and a column at 160 LSB reports 81, against a window of 81.71 clocks on its
+and a column at 160 LSB reports 82, against a window of 81.71 clocks on its
 comparator outputs.
 
 5 Offsets after auto-zero
 =========================
 
 The following table gives the offsets of the drawn preamp, input-referred
-at the pins, over 20 mismatch seeds at each corner (CI run on 6394518).
+at the pins, over 20 mismatch seeds at each corner (CI run on e530827).
 
 ==========  =====================  ====================
 Corner      Replica at 2:1 (mV)    Main residual (mV)

@@ -425,7 +425,9 @@ the circuits that commit 171abf1 holds, the codes at ss_cold read +0.65 to
 +1.39 LSB (+0.18 to +0.76 LSB on 59063ab) and the full-scale code at tt
 +1.72 LSB (+0.64 LSB). Both stay within 2 LSB. The cause was not traced.
 With the gain-node capacitor of section 5 they read +0.39 to +0.96 LSB
-and +0.84 LSB (CI run on commit 6394518).
+and +0.84 LSB (CI run on commit 6394518), and with the digital clock of
+the row benches (section 9.1) +0.24 to +0.85 LSB and +0.28 LSB, with
++1.46 LSB at full scale at ss_cold (CI run on commit e530827).
 
 The level restore's NMOS on ground instead of vxs also removes a 48 mV
 step of vxs at each flip, which kicks pg by 2% through the follower
@@ -672,3 +674,14 @@ signoff run's decks.
 - Earlier: the own rows of the longest benches come first, and the model
   bench stops each window run about 4 us after its main flip. ngspice's
   KLU solver stops at the first nanoseconds with a time step too small.
+
+9.3 Result
+----------
+
+.ci/run on a clean clone of commit e530827, with an empty HOME, took
+27 min 16 s with 11240 s of user time, against 44 min 57 s and 17010 s
+on 6394518. The column's spec group took 1403 s and its faults 184 s;
+the preamp and the current control ran beside it. The figures moved as
+9.1 says: codes +0.24 to +0.85 LSB at ss_cold, full scale +1.46 LSB at
+ss_cold, dark codes -1.25 LSB at ff_hot, TM=10 report minus window +0.29
+clocks at tt; every other row reads within 0.01 of its figure on 6394518.

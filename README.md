@@ -62,8 +62,8 @@ made by `make figures` from the GDS that `make layout` writes.
 ## 2 Results
 
 The figures below come from the `signoff run` of every configuration
-inside `.ci/run`, on a clean clone of commit 6394518 with an empty HOME
-(wall time 44 min 57 s, over the 30 minutes wanted, see signoff/pending; verdicts SIGNOFF OPEN for the column, SIGNOFF PASS
+inside `.ci/run`, on a clean clone of commit e530827 with an empty HOME
+(wall time 27 min 16 s on 8 cores; verdicts SIGNOFF OPEN for the column, SIGNOFF PASS
 for the preamp and the current control). Every column bench simulates the
 extracted preamp and current control, with the second stage and the
 column load as schematics. Each figure is the worst over the corners that
@@ -73,7 +73,7 @@ and over 20 mismatch seeds a corner where the row says so. The datasheet
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| column_tt and codes at 96, 160, 224 LSB (LSB) | within 2 | -0.07 to +0.40 | +0.39 to +0.96 | -0.37 to +0.51 | met |
+| column_tt and codes at 96, 160, 224 LSB (LSB) | within 2 | +0.01 to +0.49 | +0.24 to +0.85 | -0.36 to +0.52 | met |
 | gating, gated minus ungated code (LSB) | within 1 | 0 | | | met |
 | window, 20 seeds a corner (clocks) | 32 to 96 | 75.8 to 87.1 | 74.3 to 87.3 | 83.7 to 93.1 | met |
 | tail_settling (%) | within 2 | -0.04 | +0.36 | -0.12 | met |
@@ -84,9 +84,9 @@ and over 20 mismatch seeds a corner where the row says so. The datasheet
 | power, all blocks on (uW) | at most 25 | 20.5 | | | met |
 | pd_current (nA) | at most 50 | | | 0.83 | met |
 | tail_headroom, own row (V) | at least 0.15 | 0.217 | 0.189 | 0.240 | met |
-| full_scale at 960 LSB, own row (LSB) | within 2 | +0.84 | +0.78 | +1.22 | met |
+| full_scale at 960 LSB, own row (LSB) | within 2 | +0.28 | +1.46 | +0.47 | met |
 | az_from_power_down, own row (mV) | within 5 | -0.05 | +1.00 | 0.00 | met |
-| dark_codes, 9 to 25 LSB, own row (LSB) | within 2 | -0.15 to -0.01 | -0.01 to +0.19 | -1.27 to -0.04 | met |
+| dark_codes, 9 to 25 LSB, own row (LSB) | within 2 | -0.15 to -0.02 | +0.01 to +0.23 | -1.25 to -0.03 | met |
 | replica_chatter, releases in the ramp holds, own row | at most 0 | 0 | 0 | 0 | met |
 | gated_share, main channel while gated, own row (%) | at most 10 | 1.10 | 0.67 | 1.74 | met |
 | rail_settling, vx and vxs, own row (mV) | within 10 | 8.3 | 15.4 | 4.9 | missed at ss_cold, open |
@@ -97,11 +97,11 @@ and over 20 mismatch seeds a corner where the row says so. The datasheet
 | current_control gated_tail, block row (%) | at most 10 | 1.80 | 1.00 | 2.85 | met |
 | dnl, model (LSB) | within 0.5 | -0.12 | -0.12 | -0.12 | met |
 | inl, model (LSB) | within 1 | +0.12 | -0.13 | -0.19 | met |
-| model_agreement, model minus transistor window (clocks) | within 4 | -0.22 | -0.40 | -0.38 | met |
+| model_agreement, model minus transistor window (clocks) | within 4 | -0.22 | -0.41 | -0.39 | met |
 | toggle_cut at mid-scale, model, stretch (%) | at least 80 | 75.7 | 75.4 | 74.9 | stretch missed |
 | model_window, own row (clocks) | 32 to 96 | 81.0 | | | met |
 | window_report_dark, TM=10 report of a dark column, own row (clocks) | 0 | 0 | | | met |
-| window_report_agreement, report minus window at 160 LSB, own row (clocks) | within 2 | -0.71 | | | met |
+| window_report_agreement, report minus window at 160 LSB, own row (clocks) | within 2 | +0.29 | | | met |
 | logic_bench failures, checks, reset unknowns | 0, 100 min, 0 | 0, 794, 0 | | | met |
 | flow setup and hold slack (ns), route violations | 0 min, 0 min, 0 | 10.45, 0.127, 0 | | | met |
 
