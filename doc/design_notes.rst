@@ -661,13 +661,14 @@ signoff run's decks.
 - The model bench's density runs spent 60% of their time in the
   testbench's toggle count, a loop at every clock edge. It now counts in
   the toggles mode only; a 1/32 share of the density test took 4.9 s
-  against 12.7 s, with the same codes, and the toggle counts are
-  unchanged (294 gated, 1280 ungated at 512 LSB).
+  against 12.7 s in scratch runs of the model alone, with the same
+  codes, and the toggle counts are unchanged (294 gated, 1280 ungated at
+  512 LSB, scratch runs).
 - The window bench stops once the main output is low, 17 clocks after
   the replica is seen, which is no earlier than the arming of the main
-  flip that it measures. A run at tt sample 1 took 39.5 s against 48.5 s
-  with the same window (80.84 clocks); the 20 samples at tt read 75.74
-  to 87.08 clocks, as in the CI run on 6394518 (75.8 to 87.1).
+  flip that it measures. A scratch run of tt sample 1 took 39.5 s against
+  48.5 s with the same window (80.84 clocks); the 20 samples at tt of a
+  signoff sim run read 75.74 to 87.08 clocks, as in the CI run on 6394518 (75.8 to 87.1).
 - `make signoff` runs the three configurations at once, so that the
   preamp's and the current control's runs fill the cores that the
   column's last long runs leave idle.
