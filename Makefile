@@ -61,8 +61,9 @@ plots:
 flow:
 	$(PYTHON) benches/flow.py
 
-# Three codes at the typical corner
-convert: $(COSIM)
+# Three codes at the typical corner, on the drawn blocks as signoff
+# extracts them
+convert: $(COSIM) $(LAYOUTS)
 	$(SIGNOFF) sim signoff/column.toml codes --corner tt
 	@$(PYTHON) -m wane_slope.figures $(CODES)
 
