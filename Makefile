@@ -17,8 +17,9 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 FIGURES  := doc/figures/preamp_layout.png doc/figures/current_control_layout.png
 
 CROSSINGS := column:wake column:tail column:stability column:startup \
-             column:az_precharge column:pd_current preamp:offsets \
+             column:az_precharge column:pd_current column:codes preamp:offsets \
              current_control:gating_share
+CROSSING_SEEDS := 10
 
 .PHONY: all convert check test signoff layout figures plots flow crossings clean
 
@@ -71,8 +72,9 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 # Each block's shortest benches once at the crossings of the specification's
-# ranges, outside CI. Figures and rows, missed ones too, are recorded in
-# build/crossings/rows.txt; a run that prints neither stops the target.
+# ranges, outside CI, with the codes and the window over 10 seeds. Figures
+# and rows, missed ones too, are recorded in build/crossings/rows.txt; a run
+# that prints neither stops the target.
 CROSSING_CORNERS := ss_cold ff_hot_low ss_cold_high ss_cold_rc_low ff_hot_rc_high
 
 crossings: all layout
@@ -88,6 +90,14 @@ crossings: all layout
 	            > build/crossings/last.txt || { tail -5 build/crossings/$$bench.$$corner.log; exit 1; }; \
 	        cat build/crossings/last.txt | tee -a build/crossings/rows.txt; \
 	    done; \
+	done
+	@for corner in $(CROSSING_CORNERS); do \
+	    echo "signoff sim crossings/column.toml window --corner $$corner --samples $(CROSSING_SEEDS)"; \
+	    $(SIGNOFF) sim crossings/column.toml window --corner $$corner --samples $(CROSSING_SEEDS) \
+	        > build/crossings/window.$$corner.log 2>&1; \
+	    grep -E "^row window " build/crossings/window.$$corner.log \
+	        > build/crossings/last.txt || { tail -5 build/crossings/window.$$corner.log; exit 1; }; \
+	    cat build/crossings/last.txt | tee -a build/crossings/rows.txt; \
 	done
 
 # Every configuration, whole; SIGNOFF FAIL and ERROR exit non-zero. The
