@@ -25,7 +25,7 @@ Vddd   vddd  0 {vddd}
 * Row controls on the column's schedule
 * ---------------------------------------------------------------------------
 * pd falls at cycle 0, sample over cycles 0 to 44, precharge over 0 to 34,
-* az over 50 to 99, skew and the ramp step from cycle 100. No tail is gated.
+* az over 50 to 99, skew from 103 and the ramp step from 106. No tail is gated.
 Vpd     pd_s     0 pwl(0 {vddd} {t_edge} {vddd} {t_edge + 0.2n} 0)
 Vsample sample_s 0 pwl(0 0 {t_edge} 0 {t_edge + 0.2n} {vddd}
 + {t_edge + 45*t_clock} {vddd} {t_edge + 45*t_clock + 0.2n} 0)
@@ -33,7 +33,7 @@ Vpre    pre_s    0 pwl(0 0 {t_edge} 0 {t_edge + 0.2n} {vddd}
 + {t_edge + 35*t_clock} {vddd} {t_edge + 35*t_clock + 0.2n} 0)
 Vaz     az_s     0 pwl(0 0 {t_edge + 50*t_clock} 0 {t_edge + 50*t_clock + 0.2n} {vddd}
 + {t_edge + 100*t_clock} {vddd} {t_edge + 100*t_clock + 0.2n} 0)
-Vskew   skew_s   0 pwl(0 0 {t_edge + 100*t_clock} 0 {t_edge + 100*t_clock + 0.2n} {vddd})
+Vskew   skew_s   0 pwl(0 0 {t_edge + 103*t_clock} 0 {t_edge + 103*t_clock + 0.2n} {vddd})
 Vgm     gate_main 0 0
 Vgr     gate_rep  0 0
 
@@ -49,7 +49,7 @@ Rskew   skew_s   skew      500
 * ---------------------------------------------------------------------------
 * The step is 60 mV rather than the 32 mV ramp top, so that the replica is
 * clear of its offset and both second stages conduct, as ahead of a crossing.
-Vramp  ramp_s 0 pwl(0 1.0 {t_edge + 100*t_clock} 1.0 {t_edge + 100*t_clock + 40n} 1.060)
+Vramp  ramp_s 0 pwl(0 1.0 {t_edge + 106*t_clock} 1.0 {t_edge + 106*t_clock + 40n} 1.060)
 Rramp  ramp_s ramp 2k
 Cramp  ramp   0    200f
 

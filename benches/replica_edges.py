@@ -17,9 +17,9 @@ from wane_slope.wrdata import read_wrdata  # noqa: E402
 T_EDGE = 50.25e-9
 T_CLOCK = 20e-9
 
-# cycles of each hold, after the ramp's step (cycle 100) and its return to
+# cycles of each hold, after the ramp's step (cycle 106) and its return to
 # the top (cycle 253, 100 ns), with 5 clocks for the step to pass
-HOLDS = ((105, 125), (264, 303))
+HOLDS = ((111, 125), (264, 303))
 
 
 def main():

@@ -39,18 +39,18 @@ Vstart start 0 {vddd}
 * ---------------------------------------------------------------------------
 * Ramp generator, 0.5 mV per clock
 * ---------------------------------------------------------------------------
-* Auto-zero level ramp_base; 64 LSB above it from cycle 100; reset ramp over
-* cycles 125 to 253; back to the top at 253; signal ramp from cycle 303 for
-* 1152 clocks; back to ramp_base at 1455. The source impedance is that of a
-* ramp buffer shared by many columns.
+* Auto-zero level ramp_base; 64 LSB above it from cycle 106, three clocks
+* after skew rises; reset ramp over cycles 125 to 253; back to the top at
+* 253; signal ramp from cycle 303 for 1152 clocks; back to ramp_base at 1455.
+* The source impedance is that of a ramp buffer shared by many columns.
 .param ramp_base = 1.0
 .param ramp_top  = {ramp_base + 0.032}
 .param t_edge    = 50.25n
 .param t_clock   = 20n
 Vramp  ramp_source 0 pwl(
 + 0                             {ramp_base}
-+ {t_edge + 100*t_clock}        {ramp_base}
-+ {t_edge + 100*t_clock + 40n}  {ramp_top}
++ {t_edge + 106*t_clock}        {ramp_base}
++ {t_edge + 106*t_clock + 40n}  {ramp_top}
 + {t_edge + 125*t_clock}        {ramp_top}
 + {t_edge + 253*t_clock}        {ramp_top - 0.064}
 + {t_edge + 253*t_clock + 100n} {ramp_top}

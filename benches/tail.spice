@@ -26,7 +26,7 @@ Vstage vdd      vdd_stage 0
 * Row controls on the column's schedule
 * ---------------------------------------------------------------------------
 * pd falls at cycle 0, sample over cycles 0 to 44, precharge over 0 to 34,
-* az over 50 to 99, skew from 100. The main tail is gated at cycle 110 and ungated at cycle 160.
+* az over 50 to 99, skew from 103. The main tail is gated at cycle 110 and ungated at cycle 160.
 Vpd     pd_s     0 pwl(0 {vddd} {t_edge} {vddd} {t_edge + 0.2n} 0)
 Vsample sample_s 0 pwl(0 0 {t_edge} 0 {t_edge + 0.2n} {vddd}
 + {t_edge + 45*t_clock} {vddd} {t_edge + 45*t_clock + 0.2n} 0)
@@ -34,7 +34,7 @@ Vpre    pre_s    0 pwl(0 0 {t_edge} 0 {t_edge + 0.2n} {vddd}
 + {t_edge + 35*t_clock} {vddd} {t_edge + 35*t_clock + 0.2n} 0)
 Vaz     az_s     0 pwl(0 0 {t_edge + 50*t_clock} 0 {t_edge + 50*t_clock + 0.2n} {vddd}
 + {t_edge + 100*t_clock} {vddd} {t_edge + 100*t_clock + 0.2n} 0)
-Vskew   skew_s   0 pwl(0 0 {t_edge + 100*t_clock} 0 {t_edge + 100*t_clock + 0.2n} {vddd})
+Vskew   skew_s   0 pwl(0 0 {t_edge + 103*t_clock} 0 {t_edge + 103*t_clock + 0.2n} {vddd})
 Vgm     gm_s     0 pwl(0 0 {t_gate} 0 {t_gate + 0.2n} {vddd}
 + {t_ungate} {vddd} {t_ungate + 0.2n} 0)
 Vgr     gate_rep 0 0
@@ -50,10 +50,10 @@ Rgm     gm_s     gate_main 500
 * ---------------------------------------------------------------------------
 * Ramp and column line
 * ---------------------------------------------------------------------------
-* The ramp steps 20 mV above the auto-zero level at cycle 100, which leaves
+* The ramp steps 20 mV above the auto-zero level at cycle 106, which leaves
 * the main preamp high and the replica tripped, as just after a replica flip.
 * At the 32 mV ramp top the replica sits on its threshold and chatters.
-Vramp  ramp_s 0 pwl(0 1.0 {t_edge + 100*t_clock} 1.0 {t_edge + 100*t_clock + 40n} 1.020)
+Vramp  ramp_s 0 pwl(0 1.0 {t_edge + 106*t_clock} 1.0 {t_edge + 106*t_clock + 40n} 1.020)
 Rramp  ramp_s ramp 2k
 Cramp  ramp   0    200f
 

@@ -23,7 +23,11 @@ module row_timer (
     localparam int SampleEnd   = 45;
     localparam int PrechargeEnd = 35;
     localparam int AzStart     = 50;
-    localparam int SkewStart   = 100;
+    localparam int AzEnd       = 100;
+    // Skew rises three clocks after auto-zero opens, and the benches step
+    // the ramp three clocks later, so that no buffer race decides how much
+    // of the 2:1 step the auto-zero switches take back.
+    localparam int SkewStart   = 103;
     localparam int ResetStart  = 125;
     localparam int ResetLength = 128;
     localparam int TxStart     = 263;
@@ -88,7 +92,7 @@ module row_timer (
             pd     <= !next_active;
             sample <= next_active && next_cycle < 11'(SampleEnd);
             precharge <= next_active && next_cycle < 11'(PrechargeEnd);
-            az     <= next_active && next_cycle >= 11'(AzStart) && next_cycle < 11'(SkewStart);
+            az     <= next_active && next_cycle >= 11'(AzStart) && next_cycle < 11'(AzEnd);
             skew   <= next_active && next_cycle >= 11'(SkewStart)
                       && next_cycle < 11'(SignalStart + SignalLength);
             tx     <= next_active && next_cycle >= 11'(TxStart)

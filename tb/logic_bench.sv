@@ -12,7 +12,8 @@ module logic_bench;
     localparam int  SampleEnd    = 45;
     localparam int  PrechargeEnd = 35;
     localparam int  AzStart      = 50;
-    localparam int  SkewStart    = 100;
+    localparam int  AzEnd        = 100;
+    localparam int  SkewStart    = 103;
     localparam int  ResetStart   = 125;
     localparam int  ResetLength  = 128;
     localparam int  TxStart      = 263;
@@ -247,7 +248,7 @@ module logic_bench;
             0: return 0;
             1: return cycle < SampleEnd;
             2: return cycle < PrechargeEnd;
-            3: return cycle >= AzStart && cycle < SkewStart;
+            3: return cycle >= AzStart && cycle < AzEnd;
             4: return cycle >= SkewStart && cycle < SignalStart + SignalLength;
             5: return cycle >= TxStart && cycle < TxStart + TxLength;
             6: return in_reset ? 1 : (in_signal ? 2 : 0);
@@ -468,6 +469,7 @@ module logic_bench;
         row_case("TM 10 window saturates",       2'b10, 64, 400, 200);
         row_case("TM 10 replica at count 0",     2'b10, 64, 70, 70);
         row_case("TM 10 main never flips",       2'b10, 64, 1200, 70);
+        row_case("TM 10 replica never flips",    2'b10, 64, 400, -2000);
 
         // TM 11, window report with gating off
         row_case("TM 11 window 32",              2'b11, 64, 400, 32);
