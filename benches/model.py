@@ -33,16 +33,20 @@ LSB_V       = 0.5e-3
 RAMP_STEP_V = 32e-3
 CLOCK_S     = 20e-9
 RAMP_FROM_S = 50.25e-9 + 125 * CLOCK_S
+TOP_CHARGE  = 2.6
 
-# Photo charges of the window runs, about 40, 230 and 440 mV of column step
-# at tt, to which the delays are fitted. The window bench's own charge is
-# run as well and held out of the fit, so the model's window is checked
-# against a transistor run that it was not built from. Each run stops
-# about 4 us after its main flip at the slowest corner (22.2 us at 2.3 fC),
-# and the held-out run where the window bench stops.
-FIT_CHARGES   = (0.2, 1.2, 2.3)
+# Photo charges of the window runs, about 40 and 230 mV of column step and
+# near full scale (1000 LSB) at tt, to which the delays are fitted. The
+# window bench's own charge is run as well and held out of the fit, so the
+# model's window is checked against a transistor run that it was not built
+# from. Each run ends at its armed main flip, and at the latest at these
+# times: about 4 us after the main flip at the slowest corner, the end of
+# the ramp for the top charge, and where the window bench stops.
+FIT_CHARGES   = (0.2, 1.2, TOP_CHARGE)
 WINDOW_CHARGE = 0.44
-WINDOW_STOPS  = {0.2: "10u", 1.2: "18u", 2.3: "26u", WINDOW_CHARGE: "12.05u"}
+WINDOW_STOPS  = {0.2: "10u", 1.2: "18u", TOP_CHARGE: "25.6u", WINDOW_CHARGE: "12.05u"}
+WINDOW_DECK   = "benches/window.spice"
+WINDOW_BODY   = "benches/window_body.spice"
 
 # The delays are those of the preamps, so the main flip is taken from the
 # replica flip on, not from where the logic arms its stop. A main output
@@ -73,19 +77,35 @@ _TRAN = re.compile(r"^(\s*tran\s+\S+\s+)(\S+)(.*)$", re.IGNORECASE)
 # ---------------------------------------------------------------------------
 # Decks
 # ---------------------------------------------------------------------------
-def deck_body(text, root, charge_fc=None, stop=None, swaps=()):
+def read_in(lines, root, inline):
+    """The lines with each include named in inline replaced by its file's lines."""
+    result = []
+    for line in lines:
+        include = _INCLUDE.match(line)
+        if include and include.group(2) in inline:
+            path = Path(root) / include.group(2)
+            if not path.is_file():
+                raise ValueError(f"no {include.group(2)} under {root}")
+            result += read_in(path.read_text().splitlines(), root, inline)
+        else:
+            result.append(line)
+    return result
+
+
+def deck_body(text, root, charge_fc=None, stop=None, swaps=(), inline=()):
     """A bench deck without its title line, with its includes made absolute.
 
-    charge_fc replaces the deck's '.param charge' line, stop the end time
-    of its tran line, and each (old, new) of swaps a whole line; each must
-    exist when it is given.
+    The includes named in inline (paths as the deck writes them) are read
+    in first, so that their lines can be swapped. charge_fc replaces the
+    deck's '.param charge' line, stop the end time of its tran line, and
+    each (old, new) of swaps a whole line; each must exist when it is given.
     """
     lines = text.splitlines()
     if not lines:
         raise ValueError("empty deck")
     body, charged, stopped = [], False, False
     swapped = {old: False for old, _ in swaps}
-    for line in lines[1:]:
+    for line in read_in(lines[1:], root, inline):
         for old, new in swaps:
             if line.strip() == old:
                 line, swapped[old] = new, True
@@ -243,12 +263,13 @@ def main():
 
     # Transistor runs, one ngspice process each: offsets after auto-zero,
     # the noise estimate, and the whole column at four photo charges
-    window_text = (ROOT / "benches/window.spice").read_text()
+    window_text = (ROOT / WINDOW_DECK).read_text()
     decks = {"offsets": deck_body((ROOT / "benches/offsets.spice").read_text(), ROOT),
              "noise": deck_body((ROOT / "benches/noise.spice").read_text(), ROOT)}
     for charge in FIT_CHARGES + (WINDOW_CHARGE,):
         decks[f"window_{charge:.2f}fC"] = deck_body(window_text, ROOT, charge_fc=charge,
-                                                    stop=WINDOW_STOPS[charge], swaps=WINDOW_SWAPS)
+                                                    stop=WINDOW_STOPS[charge], swaps=WINDOW_SWAPS,
+                                                    inline=(WINDOW_BODY,))
     with ThreadPoolExecutor(max_workers=len(decks)) as pool:
         futures = {name: pool.submit(run_deck, name, body, header, netlist, work)
                    for name, body in decks.items()}

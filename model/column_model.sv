@@ -33,9 +33,9 @@ module column_model (
 
     // Delay after the crossing at three crossings (clocks after the ramp
     // start), straight between them and flat outside
-    real main_at0 = 100.0, main_at1 = 300.0, main_at2 = 900.0;
+    real main_at0 = 100.0, main_at1 = 300.0, main_at2 = 1060.0;
     real main_delay0 = 2.0, main_delay1 = 2.0, main_delay2 = 2.0;
-    real rep_at0 = 100.0, rep_at1 = 300.0, rep_at2 = 900.0;
+    real rep_at0 = 100.0, rep_at1 = 300.0, rep_at2 = 1060.0;
     real rep_delay0 = 2.0, rep_delay1 = 2.0, rep_delay2 = 2.0;
     real noise_v            = 170e-6;
     real ungate_clocks      = 5.0;

@@ -196,9 +196,32 @@ def test_preamp_steps_refuse_a_missing_level():
         model.preamp_steps("reset_level = 1.0\ncol_at_main = 0.8\n")
 
 
+def test_deck_body_reads_in_a_named_include(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches/part.spice").write_text(
+        "* part\n.include benches/pixel.spice\ntran 2n 25.6u\nlet main_from = t_rep + 19 * 20n\n")
+    text = "title\n.param charge = 0.44f\n.include benches/part.spice\n.end\n"
+    swaps = (("let main_from = t_rep + 19 * 20n", "let main_from = t_rep"),)
+    body = model.deck_body(text, tmp_path, charge_fc=2.6, stop="12u", swaps=swaps,
+                           inline=("benches/part.spice",))
+    lines = body.splitlines()
+    assert lines == [".param charge = 2.6f", "* part",
+                     f".include {tmp_path / 'benches/pixel.spice'}", "tran 2n 12u",
+                     "let main_from = t_rep", ".end"]
+
+
+def test_deck_body_leaves_other_includes_and_refuses_a_missing_part(tmp_path):
+    text = "title\n.include benches/part.spice\n"
+    body = model.deck_body(text, tmp_path)
+    assert f".include {tmp_path / 'benches/part.spice'}" in body
+    with pytest.raises(ValueError):
+        model.deck_body(text, tmp_path, inline=("benches/part.spice",))
+
+
 def test_window_swaps_add_the_column_at_both_flips(tmp_path):
-    body = model.deck_body((ROOT / "benches/window.spice").read_text(), tmp_path,
-                           swaps=model.WINDOW_SWAPS)
+    body = model.deck_body((ROOT / model.WINDOW_DECK).read_text(), ROOT,
+                           charge_fc=model.TOP_CHARGE, stop="25.6u", swaps=model.WINDOW_SWAPS,
+                           inline=(model.WINDOW_BODY,))
     assert "meas tran col_at_main find v(col) at=$&t_main" in body
     assert "meas tran col_at_rep find v(col) at=$&t_rep" in body
     assert "let main_from = t_rep\n" in body
