@@ -20,7 +20,7 @@ CROSSINGS := column:wake column:tail column:stability column:startup \
              column:az_precharge column:pd_current preamp:offsets \
              current_control:gating_share
 
-.PHONY: all convert check test signoff layout figures plots flow crossings clean
+.PHONY: all convert check test signoff layout figures plots flow crossings full_scale_seeds clean
 
 all: $(COSIM) $(LOGIC_TB)
 
@@ -88,6 +88,15 @@ crossings: all layout
 	        cat build/crossings/last.txt | tee -a build/crossings/rows.txt; \
 	    done; \
 	done
+
+# Full-scale deck over 20 mismatch seeds at ss_cold, tt and ff_hot, outside
+# CI (about 2 CPU hours). Every seed's figure is printed, missed ones too.
+full_scale_seeds: all layout
+	@mkdir -p build/sweeps
+	-$(SIGNOFF) sim sweeps/column.toml full_scale --corner ss_cold,tt,ff_hot -j 2 \
+	    --out build/sweeps/full_scale > build/sweeps/full_scale.log 2>&1
+	@grep -E "^(row |full_scale )" build/sweeps/full_scale.log
+	@grep "^full_scale_seeds," build/sweeps/full_scale/spec/values.csv
 
 # Every configuration, whole; SIGNOFF FAIL and ERROR exit non-zero. The
 # configurations run at once, so that the preamp's and the current

@@ -60,14 +60,18 @@ Bcode_2 code_2 0 V = v(c2_0) + 2*v(c2_1) + 4*v(c2_2) + 8*v(c2_3) + 16*v(c2_4)
 set num_threads=1
 save col_0 col_1 col_2 cmp_main_0 cmp_main_1 cmp_main_2 code_0 code_1 code_2
 + cmp_rep_0 cmp_rep_1 cmp_rep_2
-* Runs to cycle 440, past the main flip of a code near 40
+* Runs to cycle 440, past the main flip of a code near 40 and the latch
+* after it
 tran 2n 8.85u
 wrdata replica.txt cmp_rep_0 cmp_rep_1 cmp_rep_2
 
 * Column level as each conversion resolves it: the mean over the 32 clocks
 * before the main flip. Reading it at fixed times catches the kick of the
 * ramp's return to its top and the comparators' own swings instead.
+* Each code is read 8 clocks after its main flip, once the logic has
+* latched it, so that a flip too late for that fails the read.
 let window = 0.64u
+let latch_time = 8 * 20n
 let column = 0
 while column < 3
   meas tran flip_reset when v(cmp_main_$&column)=0.9 fall=1 from=2.5503u
@@ -76,7 +80,8 @@ while column < 3
   let signal_from = flip_signal - window
   meas tran reset_level avg v(col_$&column) from=$&reset_from to=$&flip_reset
   meas tran signal_level avg v(col_$&column) from=$&signal_from to=$&flip_signal
-  meas tran code find v(code_$&column) at=8.84u
+  let latched = flip_signal + latch_time
+  meas tran code find v(code_$&column) at=$&latched
   let ideal = (reset_level - signal_level) / 0.5e-3
   let error = code - ideal
   echo "code_lsb = $&code"

@@ -1,6 +1,6 @@
-full_scale: double-sampled code at 960 LSB, gated mode
+full_scale: double-sampled code near 1015 LSB, gated mode
 * ---------------------------------------------------------------------------
-* full_scale.spice   one column converting a 480 mV column step
+* full_scale.spice   one column converting a 507 mV column step
 * ---------------------------------------------------------------------------
 .include benches/row_sources.spice
 .include benches/pixel.spice
@@ -11,8 +11,10 @@ full_scale: double-sampled code at 960 LSB, gated mode
 * solution, so that a codes run took over 30 minutes.
 .option gmin=1e-15 rshunt=1e15
 
-* Photo charge for a column step near 480 mV (960 LSB) at tt
-.param charge = 2.48f
+* Photo charge for a column step near 507 mV (1015 LSB) at ss_cold, the
+* corner of the largest step (about 1000 LSB at tt and 965 LSB at ff_hot).
+* A larger step would reach the code's clamp of 1023 at ss_cold.
+.param charge = 2.66f
 
 * ---------------------------------------------------------------------------
 * Column 0 at full scale
@@ -41,10 +43,11 @@ Bcode_0 code_0 0 V = v(c0_0) + 2*v(c0_1) + 4*v(c0_2) + 8*v(c0_3) + 16*v(c0_4)
 .control
 set num_threads=1
 save col_0 code_0 cmp_main_0
-* Runs to cycle 1400, past the main flip and the code register. A 1 ns
-* step: with 2 ns the error read 0.31 and 1.28 LSB at tt and ss_cold, with
-* 1 ns 0.28 and 1.46, and with 0.5 ns 0.23 and 1.49 (design notes 9).
-tran 1n 28.05u
+* Runs past the end of the signal ramp (cycle 1455) and the code latch
+* after it. A 1 ns step: with 2 ns the error read 0.31 and 1.28 LSB at tt
+* and ss_cold, with 1 ns 0.28 and 1.46, and with 0.5 ns 0.23 and 1.49
+* (design notes 9).
+tran 1n 29.23u
 
 * Column level as each conversion resolves it: the mean over the 32 clocks
 * before the main flip, and the lowest level during the signal ramp
@@ -54,9 +57,11 @@ let reset_from = flip_reset - 0.64u
 let signal_from = flip_signal - 0.64u
 meas tran reset_0  avg v(col_0) from=$&reset_from to=$&flip_reset
 meas tran signal_0 avg v(col_0) from=$&signal_from to=$&flip_signal
-meas tran lowest_0 min v(col_0) from=6.1103u to=28.04u
+meas tran lowest_0 min v(col_0) from=6.1103u to=29.15u
 
-meas tran code_0 find v(code_0) at=28.04u
+* Code two clocks after the ramp end, by when the logic has latched the
+* code of a main flip or, failing one, the clamp of 1023
+meas tran code_0 find v(code_0) at=29.21u
 
 let ideal_0 = (reset_0 - signal_0) / 0.5e-3
 let error_0 = code_0 - ideal_0

@@ -46,8 +46,8 @@ Bcode_1 code_1 0 V = v(c1_0) + 2*v(c1_1) + 4*v(c1_2) + 8*v(c1_3) + 16*v(c1_4)
 
 .control
 set num_threads=1
-save col_0 col_1 code_0 code_1
-* Runs to cycle 590, past the main flip and the code register
+save col_0 col_1 code_0 code_1 cmp_main_0 cmp_main_1
+* Runs to cycle 590, past the main flips and the latches after them
 tran 2n 11.85u
 
 * Column levels before the transfer (cycle 262) and before the signal ramp
@@ -55,8 +55,15 @@ tran 2n 11.85u
 meas tran reset_0  find v(col_0) at=5.2503u
 meas tran signal_0 find v(col_0) at=6.0303u
 
-meas tran code_gated   find v(code_0) at=11.84u
-meas tran code_ungated find v(code_1) at=11.84u
+* Each code is read 8 clocks after its column's main flip in the signal
+* conversion, once the logic has latched it, so that a flip too late for
+* that fails the read.
+meas tran flip_gated   when v(cmp_main_0)=0.9 fall=1 from=6.1103u
+meas tran flip_ungated when v(cmp_main_1)=0.9 fall=1 from=6.1103u
+let latched_gated   = flip_gated + 8 * 20n
+let latched_ungated = flip_ungated + 8 * 20n
+meas tran code_gated   find v(code_0) at=$&latched_gated
+meas tran code_ungated find v(code_1) at=$&latched_ungated
 
 let ideal      = (reset_0 - signal_0) / 0.5e-3
 let difference = code_gated - code_ungated
