@@ -33,7 +33,6 @@ LSB_V       = 0.5e-3
 RAMP_STEP_V = 32e-3
 CLOCK_S     = 20e-9
 RAMP_FROM_S = 50.25e-9 + 125 * CLOCK_S
-TOP_CHARGE  = 2.6
 
 # Photo charges of the window runs, about 40 and 230 mV of column step and
 # near full scale (1000 LSB) at tt, to which the delays are fitted. The
@@ -42,6 +41,7 @@ TOP_CHARGE  = 2.6
 # from. Each run ends at its armed main flip, and at the latest at these
 # times: about 4 us after the main flip at the slowest corner, the end of
 # the ramp for the top charge, and where the window bench stops.
+TOP_CHARGE    = 2.65
 FIT_CHARGES   = (0.2, 1.2, TOP_CHARGE)
 WINDOW_CHARGE = 0.44
 WINDOW_STOPS  = {0.2: "10u", 1.2: "18u", TOP_CHARGE: "25.6u", WINDOW_CHARGE: "12.05u"}

@@ -154,11 +154,13 @@ meas tran t_rep  when v(cmp_rep)=$&half  fall=1 td=2.55u
 let main_from = t_rep + 19 * 20n
 meas tran t_main when v(cmp_main)=$&half fall=1 td=$&main_from
 
-* Column step from the auto-zero level to the main flip
-meas tran reset_level find v(col) at=2.048u
-meas tran main_level  find v(col) at=$&t_main
+* Column step from the auto-zero level to the mean over the 32 clocks
+* before the replica flip, clear of the comparators' kickback on the line
+let level_from = t_rep - 0.64u
+meas tran reset_level  find v(col) at=2.048u
+meas tran signal_level avg v(col) from=$&level_from to=$&t_rep
 
-let step_mv    = (reset_level - main_level) * 1000
+let step_mv    = (reset_level - signal_level) * 1000
 let main_cycle = (t_main - 50.25n) / 20n
 let window     = (t_main - t_rep) / 20n
 echo "column_step_mv = $&step_mv"
