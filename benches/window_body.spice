@@ -155,7 +155,7 @@ let main_from = t_rep + 19 * 20n
 meas tran t_main when v(cmp_main)=$&half fall=1 td=$&main_from
 
 * Column step from the auto-zero level to the mean over the 32 clocks
-* before the replica flip, clear of the comparators' kickback on the line
+* before the replica flip, as the codes bench takes its levels
 let level_from = t_rep - 0.64u
 meas tran reset_level  find v(col) at=2.048u
 meas tran signal_level avg v(col) from=$&level_from to=$&t_rep
