@@ -56,8 +56,8 @@ Bcode_2 code_2 0 V = v(c2_0) + 2*v(c2_1) + 4*v(c2_2) + 8*v(c2_3) + 16*v(c2_4)
 .control
 set num_threads=1
 save col_0 col_1 col_2 cmp_main_0 cmp_main_1 cmp_main_2 code_0 code_1 code_2
-* Runs to cycle 660, 44 clocks past the latest main flip of the largest
-* code seen at any corner or crossing (cycle 616 at ff, 1.7 V, 85 C).
+* Runs to cycle 660, 38 clocks past the latest main flip of the largest
+* code seen at any corner or crossing (cycle 622 at ff, 1.7 V, 85 C).
 tran 2n 13.25u
 
 * Column level as each conversion resolves it: the mean over the 32 clocks

@@ -67,18 +67,21 @@ Ccm    cmp_main 0 5f
 Ccr    cmp_rep  0 5f
 
 * ---------------------------------------------------------------------------
-* Average power, cycles 110 to 124
+* Average power, cycles 125 to 139
 * ---------------------------------------------------------------------------
+* The main output crosses the second stage's trip point about 10 clocks
+* after the ramp step, which draws about 17 uA for 5 to 10 clocks, so the
+* average starts 19 clocks after the step.
 .control
 set num_threads=1
 option method=gear
 save i(vdd) v(vdd)
-tran 1n 2.55u
+tran 1n 2.85u
 let supply = -i(vdd)
 let drawn  = supply*v(vdd)
-meas tran supply_a avg supply from=2.25025u to=2.53025u
+meas tran supply_a avg supply from=2.55025u to=2.83025u
 let supply_ua = supply_a*1e6
-meas tran power_w avg drawn from=2.25025u to=2.53025u
+meas tran power_w avg drawn from=2.55025u to=2.83025u
 let power_uw  = power_w*1e6
 echo "supply_ua = $&supply_ua"
 echo "power_uw = $&power_uw"
