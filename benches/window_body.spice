@@ -1,8 +1,7 @@
 * ---------------------------------------------------------------------------
 * window_body.spice   one gated signal conversion up to the main flip
 * ---------------------------------------------------------------------------
-* Shared by the window decks, each of which sets .param charge and includes
-* this file.
+* The deck that includes this file sets .param charge.
 .include benches/pixel.spice
 .include analog/column.spice
 * 1e15 ohm from every node to ground, 1 fA a volt, gives the diffusion
