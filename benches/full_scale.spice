@@ -63,11 +63,19 @@ meas tran lowest_0 min v(col_0) from=6.1103u to=29.15u
 * code of a main flip or, failing one, the clamp of 1023
 meas tran code_0 find v(code_0) at=29.21u
 
-let ideal_0 = (reset_0 - signal_0) / 0.5e-3
+* The ideal code saturates at 1023 like the converter. With mismatch the
+* step spreads by about 2% (22 LSB at tt), and some seeds pass the top of
+* the range.
+let step_0 = (reset_0 - signal_0) / 0.5e-3
+let ideal_0 = step_0
+if ideal_0 > 1023
+  let ideal_0 = 1023
+end
 let error_0 = code_0 - ideal_0
 echo "column_reset_v = $&reset_0"
 echo "column_signal_v = $&signal_0"
 echo "column_lowest_v = $&lowest_0"
+echo "column_step_lsb = $&step_0"
 echo "code_lsb = $&code_0"
 echo "ideal_lsb = $&ideal_0"
 echo "code_error_lsb = $&error_0"
