@@ -90,7 +90,7 @@ crossings: all layout
 	done
 
 # Full-scale deck over 20 mismatch seeds at ss_cold, tt and ff_hot, outside
-# CI (about 2 CPU hours). Every seed's figure is printed, missed ones too.
+# CI (45 minutes on two cores). Every seed's figure is printed, missed ones too.
 full_scale_seeds: all layout
 	@mkdir -p build/sweeps
 	-$(SIGNOFF) sim sweeps/column.toml full_scale --corner ss_cold,tt,ff_hot -j 2 \
