@@ -25,7 +25,7 @@ Vddd   vddd  0 {vddd}
 * Row controls on the column's schedule
 * ---------------------------------------------------------------------------
 * pd falls at cycle 0, sample over cycles 0 to 44, precharge over 0 to 34,
-* az over 50 to 99, skew and the ramp step from cycle 100. No tail is gated.
+* az over 50 to 99, skew from 103 and the ramp step from 106. No tail is gated.
 Vpd     pd_s     0 pwl(0 {vddd} {t_edge} {vddd} {t_edge + 0.2n} 0)
 Vsample sample_s 0 pwl(0 0 {t_edge} 0 {t_edge + 0.2n} {vddd}
 + {t_edge + 45*t_clock} {vddd} {t_edge + 45*t_clock + 0.2n} 0)
@@ -33,7 +33,7 @@ Vpre    pre_s    0 pwl(0 0 {t_edge} 0 {t_edge + 0.2n} {vddd}
 + {t_edge + 35*t_clock} {vddd} {t_edge + 35*t_clock + 0.2n} 0)
 Vaz     az_s     0 pwl(0 0 {t_edge + 50*t_clock} 0 {t_edge + 50*t_clock + 0.2n} {vddd}
 + {t_edge + 100*t_clock} {vddd} {t_edge + 100*t_clock + 0.2n} 0)
-Vskew   skew_s   0 pwl(0 0 {t_edge + 100*t_clock} 0 {t_edge + 100*t_clock + 0.2n} {vddd})
+Vskew   skew_s   0 pwl(0 0 {t_edge + 103*t_clock} 0 {t_edge + 103*t_clock + 0.2n} {vddd})
 Vgm     gate_main 0 0
 Vgr     gate_rep  0 0
 
@@ -49,7 +49,7 @@ Rskew   skew_s   skew      500
 * ---------------------------------------------------------------------------
 * The step is 60 mV rather than the 32 mV ramp top, so that the replica is
 * clear of its offset and both second stages conduct, as ahead of a crossing.
-Vramp  ramp_s 0 pwl(0 1.0 {t_edge + 100*t_clock} 1.0 {t_edge + 100*t_clock + 40n} 1.060)
+Vramp  ramp_s 0 pwl(0 1.0 {t_edge + 106*t_clock} 1.0 {t_edge + 106*t_clock + 40n} 1.060)
 Rramp  ramp_s ramp 2k
 Cramp  ramp   0    200f
 
@@ -67,18 +67,21 @@ Ccm    cmp_main 0 5f
 Ccr    cmp_rep  0 5f
 
 * ---------------------------------------------------------------------------
-* Average power, cycles 110 to 124
+* Average power, cycles 125 to 139
 * ---------------------------------------------------------------------------
+* The main output crosses the second stage's trip point about 10 clocks
+* after the ramp step, which draws about 17 uA for 5 to 10 clocks, so the
+* average starts 19 clocks after the step.
 .control
 set num_threads=1
 option method=gear
 save i(vdd) v(vdd)
-tran 1n 2.55u
+tran 1n 2.85u
 let supply = -i(vdd)
 let drawn  = supply*v(vdd)
-meas tran supply_a avg supply from=2.25025u to=2.53025u
+meas tran supply_a avg supply from=2.55025u to=2.83025u
 let supply_ua = supply_a*1e6
-meas tran power_w avg drawn from=2.25025u to=2.53025u
+meas tran power_w avg drawn from=2.55025u to=2.83025u
 let power_uw  = power_w*1e6
 echo "supply_ua = $&supply_ua"
 echo "power_uw = $&power_uw"
