@@ -7,17 +7,21 @@
 * ---------------------------------------------------------------------------
 * Control logic
 * ---------------------------------------------------------------------------
-* Every logic device is 1 um long to hold its ff_hot leakage down.
+* Every logic device but the sample buffer is 1 um long to hold its ff_hot
+* leakage down.
 
 * power-down inverter
 XLPDP pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XLPDN pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * sample buffer
-XLSP1 smpb sample vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XLSN1 smpb sample vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XLSP2 smp  smpb   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XLSN2 smp  smpb   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* Short and wide, so the two halves of each sample switch open within 2 ns
+* of each other. The held tail gates were disturbed for 8 to 11 ns after
+* the end of sampling with the 0.42/1 devices.
+XLSP1 smpb sample vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XLSN1 smpb sample vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XLSP2 smp  smpb   vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XLSN2 smp  smpb   vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * delayed sample for the diode switch
 * The diode current is cut two gate delays after the sample switches open,
@@ -44,24 +48,36 @@ XLRP3 enrb  enr      vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.1
 XLRN3 enrb  enr      vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * ---------------------------------------------------------------------------
-* Constant-gm reference, PMOS pair at 32:1 density
+* Constant-gm reference, PMOS pair at 6:1 density
 * ---------------------------------------------------------------------------
-* The resistor holds the VSG difference of the pair at 32:1 density, 0.18 V
-* at tt with this kit's slope factor.
-XRP1 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=2  l=0.5      as=0.58  ad=0.58  ps=4.58   pd=4.58    ; unit, 0.25 uA
-XRP2 nd pg rs  rs  sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=8 as=18.56 ad=18.56 ps=132.64 pd=132.64  ; 32 units wide
-XRN1 nd nd vss vss sky130_fd_pr__nfet_01v8 w=1  l=2        as=0.29  ad=0.29  ps=2.58   pd=2.58    ; unit sink
-XRN2 pg nd vss vss sky130_fd_pr__nfet_01v8 w=1  l=2        as=0.29  ad=0.29  ps=2.58   pd=2.58    ; unit sink
+* The core runs at 1 uA, four times a unit copy, so a nanoampere coupled
+* into pg or nd from a node still slewing moves the copies four times less
+* than in a core at unit current. The 6:1 ratio and 49 um segments put a
+* unit copy within 1% of 0.25 uA at tt (7% lower at ss_cold, 6% higher at
+* ff_hot). At 8:1 the large device, nearer moderate inversion, gave 19% more
+* at tt.
+XRP1a pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=2  l=0.5      as=0.58  ad=0.58  ps=4.58  pd=4.58   ; 4 units, 1 uA
+XRP1b pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=2  l=0.5      as=0.58  ad=0.58  ps=4.58  pd=4.58
+XRP1c pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=2  l=0.5      as=0.58  ad=0.58  ps=4.58  pd=4.58
+XRP1d pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=2  l=0.5      as=0.58  ad=0.58  ps=4.58  pd=4.58
+XRP2  nd pg rs  rs  sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=6 as=13.92 ad=13.92 ps=99.48 pd=99.48  ; 24 units wide
+XRN1a nd nd vss vss sky130_fd_pr__nfet_01v8 w=1  l=2        as=0.29  ad=0.29  ps=2.58  pd=2.58   ; 4 units
+XRN1b nd nd vss vss sky130_fd_pr__nfet_01v8 w=1  l=2        as=0.29  ad=0.29  ps=2.58  pd=2.58
+XRN1c nd nd vss vss sky130_fd_pr__nfet_01v8 w=1  l=2        as=0.29  ad=0.29  ps=2.58  pd=2.58
+XRN1d nd nd vss vss sky130_fd_pr__nfet_01v8 w=1  l=2        as=0.29  ad=0.29  ps=2.58  pd=2.58
+XRN2a pg nd vss vss sky130_fd_pr__nfet_01v8 w=1  l=2        as=0.29  ad=0.29  ps=2.58  pd=2.58   ; 4 units
+XRN2b pg nd vss vss sky130_fd_pr__nfet_01v8 w=1  l=2        as=0.29  ad=0.29  ps=2.58  pd=2.58
+XRN2c pg nd vss vss sky130_fd_pr__nfet_01v8 w=1  l=2        as=0.29  ad=0.29  ps=2.58  pd=2.58
+XRN2d pg nd vss vss sky130_fd_pr__nfet_01v8 w=1  l=2        as=0.29  ad=0.29  ps=2.58  pd=2.58
 
-* reference resistor, 8 x 80 um, five segments shorted in the boost
-XRR1 vdd rb1 vss sky130_fd_pr__res_high_po w=0.35 l=80
-XRR2 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.35 l=80
-XRR3 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.35 l=80
-XRR4 rb3 rb4 vss sky130_fd_pr__res_high_po w=0.35 l=80
-XRR5 rb4 rb5 vss sky130_fd_pr__res_high_po w=0.35 l=80
-XRR6 rb5 rb6 vss sky130_fd_pr__res_high_po w=0.35 l=80
-XRR7 rb6 rb7 vss sky130_fd_pr__res_high_po w=0.35 l=80
-XRR8 rb7 rs  vss sky130_fd_pr__res_high_po w=0.35 l=80
+* reference resistor, three pairs of 49 um in series, the upper two pairs
+* shorted in the boost
+XRR1 vdd rb4 vss sky130_fd_pr__res_high_po w=0.35 l=49
+XRR2 vdd rb4 vss sky130_fd_pr__res_high_po w=0.35 l=49
+XRR3 rb4 rb5 vss sky130_fd_pr__res_high_po w=0.35 l=49
+XRR4 rb4 rb5 vss sky130_fd_pr__res_high_po w=0.35 l=49
+XRR5 rb5 rs  vss sky130_fd_pr__res_high_po w=0.35 l=49
+XRR6 rb5 rs  vss sky130_fd_pr__res_high_po w=0.35 l=49
 
 * power-down clamps
 XRPD1 pg pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
@@ -73,15 +89,16 @@ XRPD2 nd pd  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 
 * The timer node tmr is held high in power-down and at supply start (its cap
 * goes to vdd), and a copy of the reference current discharges it once the
 * reference runs. While it is high, the kick devices feed nd and pull pg, and
-* the reference resistor is shorted down to three segments. The kick drain is
-* pdb, so the kick draws nothing in power-down.
-XST1 tmr    nd     vss vss sky130_fd_pr__nfet_01v8    w=1    l=2   as=0.29 ad=0.29 ps=2.58 pd=2.58  ; unit copy discharges the timer
+* the reference resistor is shorted down to one pair. The kick drain is pdb,
+* so the kick draws nothing in power-down.
+XST1a tmr   nd     vss vss sky130_fd_pr__nfet_01v8    w=1    l=2   as=0.29 ad=0.29 ps=2.58 pd=2.58  ; 2 units discharge the timer
+XST1b tmr   nd     vss vss sky130_fd_pr__nfet_01v8    w=1    l=2   as=0.29 ad=0.29 ps=2.58 pd=2.58
 XST2 tmr    pdb    vdd vdd sky130_fd_pr__pfet_01v8    w=0.42 l=1   as=0.12 ad=0.12 ps=1.42 pd=1.42
-XCT  tmr    vdd            sky130_fd_pr__cap_mim_m3_1 w=10   l=10                                   ; 200 fF, 0.3 to 0.45 us of boost
+XCT  tmr    vdd            sky130_fd_pr__cap_mim_m3_1 w=10   l=10                                   ; 200 fF, 0.25 to 0.4 us of boost
 XST3 boostb tmr    vdd vdd sky130_fd_pr__pfet_01v8    w=0.42 l=1   as=0.12 ad=0.12 ps=1.42 pd=1.42
 XST4 boostb tmr    vss vss sky130_fd_pr__nfet_01v8    w=0.42 l=1   as=0.12 ad=0.12 ps=1.42 pd=1.42
 XST5 pdb    tmr    nd  vss sky130_fd_pr__nfet_01v8    w=0.42 l=4   as=0.12 ad=0.12 ps=1.42 pd=1.42  ; long, kick near 1 uA
-XST6 vdd    boostb rb5 vdd sky130_fd_pr__pfet_01v8    w=1    l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; 2.7x current while shorted
+XST6 vdd    boostb rb5 vdd sky130_fd_pr__pfet_01v8    w=1    l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; 3x current while shorted
 XST7 pg     tmr    pd  vss sky130_fd_pr__nfet_01v8    w=0.42 l=4   as=0.12 ad=0.12 ps=1.42 pd=1.42  ; long, kick near 1 uA
 
 * timer snap
@@ -116,6 +133,11 @@ XCVD  vd   vss          sky130_fd_pr__cap_mim_m3_1 w=20   l=20                  
 * through the resistor, it drew 100 nA from vdd through C_B for microseconds.
 XVPD vd pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
+* The boost triples the copy current, so four segments carry Vd while the
+* timer runs. Lifted by the boost, Vd fell back through its 1 us time constant
+* into the end of sampling and coupled into pg and nd.
+XVB  vr4 tmr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
 * ---------------------------------------------------------------------------
 * Column load bias, vbn and vbc
 * ---------------------------------------------------------------------------
@@ -130,6 +152,24 @@ XBC4  bc3 bn  vss     sky130_fd_pr__res_high_po w=0.35 l=60
 XBN   bn  bn  vss vss sky130_fd_pr__nfet_01v8   w=1    l=4   as=0.29 ad=0.29 ps=2.58 pd=2.58  ; load finger, 1 uA
 XBPD1 vbc pd  vss vss sky130_fd_pr__nfet_01v8   w=0.42 l=1   as=0.12 ad=0.12 ps=1.42 pd=1.42
 XBPD2 bn  pd  vss vss sky130_fd_pr__nfet_01v8   w=0.42 l=1   as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* column boost
+* The column line starts the wake near 1.6 V, with 2.5 pF of preamp input
+* caps on it, and must be down by the end of the precharge. A second timer
+* starts when the boost ends and keeps a fixed PMOS current on the load
+* diode for a further 0.2 to 0.3 us. The reference no longer lags the boost,
+* so without it the column was still falling when the precharge ended, and
+* at ss_cold the comparators did not flip.
+XCC   ctm vdd          sky130_fd_pr__cap_mim_m3_1 w=6    l=6                                   ; 72 fF and 27 fF of wiring
+XCU   ctm boostb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XCDa  ctm nd     vss vss sky130_fd_pr__nfet_01v8 w=1    l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; 2 units
+XCDb  ctm nd     vss vss sky130_fd_pr__nfet_01v8 w=1    l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XCI1  cbb ctm    vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XCI2  cbb ctm    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XCS1  ctm cbb    csn vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42  ; snap
+XCS2  csn pdb    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XBBa  xbb pd     vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42  ; off in power-down
+XBBb  vbc cbb    xbb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * load gate sampled with the tails, so the reference noise stays off the line
 XBSN  bn  smp  vbn vss sky130_fd_pr__nfet_01v8  w=0.42 l=1   as=0.12 ad=0.12 ps=1.42 pd=1.42  ; long, hold leakage
@@ -196,7 +236,13 @@ XPLRD plr       enrb vd        vss sky130_fd_pr__nfet_01v8    w=1    l=0.15 as=0
 * vx rail, replica stack and flipped-voltage follower
 * ---------------------------------------------------------------------------
 * tail headroom drop, 5 x 80 um, 0.2 V at 0.5 uA
-XXR1 vdd xr1 vss sky130_fd_pr__res_high_po w=0.35 l=80
+* The string is cut from vdd in power-down, where xg sits at ground, and one
+* segment carries the tripled current of the boost. xg held at vdd pushed vx
+* to 1 V at the power-down release, and the vx loop then slewed it back down
+* at 0.4 V/us through its Miller cap.
+XXT  xt  pd     vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XXB  xr4 boostb xt  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XXR1 xt  xr1 vss sky130_fd_pr__res_high_po w=0.35 l=80
 XXR2 xr1 xr2 vss sky130_fd_pr__res_high_po w=0.35 l=80
 XXR3 xr2 xr3 vss sky130_fd_pr__res_high_po w=0.35 l=80
 XXR4 xr3 xr4 vss sky130_fd_pr__res_high_po w=0.35 l=80
@@ -206,7 +252,7 @@ XXR5 xr4 xa  vss sky130_fd_pr__res_high_po w=0.35 l=80
 XXP  xg xg  xa  xa  sky130_fd_pr__pfet_01v8 w=150  l=0.5 nf=30 as=43.5 ad=43.5 ps=317.4 pd=317.4  ; pair side, 0.5 uA
 XXS1 xg nd  vss vss sky130_fd_pr__nfet_01v8 w=1    l=2         as=0.29 ad=0.29 ps=2.58  pd=2.58   ; 2 units, 0.5 uA
 XXS2 xg nd  vss vss sky130_fd_pr__nfet_01v8 w=1    l=2         as=0.29 ad=0.29 ps=2.58  pd=2.58
-XXPD xg pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1         as=0.12 ad=0.12 ps=1.42  pd=1.42
+XXPD xg pd  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1         as=0.12 ad=0.12 ps=1.42  pd=1.42
 
 * follower input, a mirror copy at 0.5 uA
 XF1  fd  xg vx  vss sky130_fd_pr__nfet_01v8    w=10   l=1   nf=2 as=2.9  ad=2.9  ps=21.16 pd=21.16  ; mirror device
@@ -224,10 +270,11 @@ XCFD fz  vx         sky130_fd_pr__cap_mim_m3_1 w=26   l=26                      
 
 * shunt sink, gate straight from fd
 * The Miller cap from fd to vx makes the sink answer a load step at once and
-* sets the loop's dominant pole. W/L 2/3 keeps fd 0.3 V above vx at ff_hot,
-* and leaves the sink in triode at ss_cold. W/L 1/3 left vx 10 mV off 16
-* clocks after a tail was ungated at tt, 21 mV at ss_cold.
-XSK   vx fd  vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* sets the loop's dominant pole. W/L 20 keeps the sink in weak inversion, so
+* it keeps its gm with vx 60 mV above ground at ss_cold and fd moves little
+* on a 1 uA step. At W/L 2/3 it sat in triode there and vx was 15 mV off 16
+* clocks after ungating.
+XSK   vx fd  vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 as=2.9 ad=2.9 ps=21.16 pd=21.16
 XXPDV vx pd  vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * ---------------------------------------------------------------------------
@@ -236,9 +283,8 @@ XXPDV vx pd  vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=
 * The second stages switch 1 uA each at a decision. On vx that step moved
 * the mirrors under both preamps and fed back into their decisions, so the
 * stages sit on a rail of their own. The follower runs at twice the vx
-* follower's current, which puts vxs about 25 mV below vx and halves its
-* output resistance at ss_cold, where both sinks are in triode. With vxs at
-* the vx level the codes at ss_cold read 0.3 LSB higher.
+* follower's current, which puts vxs about 25 mV below vx. With vxs at the
+* vx level the codes at ss_cold read 0.3 LSB higher.
 XF2  fds xg vxs vss sky130_fd_pr__nfet_01v8    w=10   l=1   nf=2 as=2.9  ad=2.9  ps=21.16 pd=21.16  ; mirror device at 1 uA
 XFB3 fds pg vdd vdd sky130_fd_pr__pfet_01v8    w=2    l=0.5      as=0.58 ad=0.58 ps=4.58  pd=4.58   ; 4 units, 1 uA
 XFB4 fds pg vdd vdd sky130_fd_pr__pfet_01v8    w=2    l=0.5      as=0.58 ad=0.58 ps=4.58  pd=4.58
@@ -246,7 +292,7 @@ XFB5 fds pg vdd vdd sky130_fd_pr__pfet_01v8    w=2    l=0.5      as=0.58 ad=0.58
 XFB6 fds pg vdd vdd sky130_fd_pr__pfet_01v8    w=2    l=0.5      as=0.58 ad=0.58 ps=4.58  pd=4.58
 XFPS fds pd vss vss sky130_fd_pr__nfet_01v8    w=0.42 l=1        as=0.12 ad=0.12 ps=1.42  pd=1.42
 XCFS fds vxs        sky130_fd_pr__cap_mim_m3_1 w=16   l=16                                           ; 512 fF
-XSKS vxs fds vss vss sky130_fd_pr__nfet_01v8   w=2    l=3        as=0.58 ad=0.58 ps=4.58  pd=4.58   ; twice the vx sink
+XSKS vxs fds vss vss sky130_fd_pr__nfet_01v8   w=20   l=1  nf=4  as=2.9  ad=2.9  ps=21.16 pd=21.16  ; as the vx sink
 XXPDS vxs pd vss vss sky130_fd_pr__nfet_01v8   w=1    l=1        as=0.29 ad=0.29 ps=2.58  pd=2.58
 
 .ends current_control

@@ -118,23 +118,28 @@ proc capacitor {name side} {
 mosfet cc_n042l1  sky130_fd_pr__nfet_01v8 {w 0.42 l 1}
 mosfet cc_n042l4  sky130_fd_pr__nfet_01v8 {w 0.42 l 4}
 mosfet cc_n1l015  sky130_fd_pr__nfet_01v8 {w 1 l 0.15}
+mosfet cc_n1l05   sky130_fd_pr__nfet_01v8 {w 1 l 0.5}
 mosfet cc_n1l1    sky130_fd_pr__nfet_01v8 {w 1 l 1}
 mosfet cc_n1l2    sky130_fd_pr__nfet_01v8 {w 1 l 2}
-mosfet cc_n2l3    sky130_fd_pr__nfet_01v8 {w 2 l 3}
+mosfet cc_n1l2x4  sky130_fd_pr__nfet_01v8 {w 1 l 2 nf 4}
+mosfet cc_n20l1   sky130_fd_pr__nfet_01v8 {w 5 l 1 nf 4}
 mosfet cc_n1l4    sky130_fd_pr__nfet_01v8 {w 1 l 4}
 mosfet cc_n10l1   sky130_fd_pr__nfet_01v8 {w 5 l 1 nf 2}
 mosfet cc_p042l1  sky130_fd_pr__pfet_01v8 {w 0.42 l 1}
 mosfet cc_p1l05   sky130_fd_pr__pfet_01v8 {w 1 l 0.5}
 mosfet cc_p2l05   sky130_fd_pr__pfet_01v8 {w 2 l 0.5}
+mosfet cc_p2l05x4 sky130_fd_pr__pfet_01v8 {w 2 l 0.5 nf 4}
 mosfet cc_p2l2    sky130_fd_pr__pfet_01v8 {w 2 l 2}
 mosfet cc_p4l2    sky130_fd_pr__pfet_01v8 {w 4 l 2}
-mosfet cc_p32l05  sky130_fd_pr__pfet_01v8 {w 8 l 0.5 nf 4}
+mosfet cc_p24l05  sky130_fd_pr__pfet_01v8 {w 8 l 0.5 nf 3}
 mosfet cc_p150l05 sky130_fd_pr__pfet_01v8 {w 5 l 0.5 nf 30}
 
-resistor cc_r80 80 26
+resistor cc_r80 80 18
+resistor cc_r49 49 8
 resistor cc_r60 60 6
 resistor cc_r18 18 3
 
+capacitor cc_c6 6
 capacitor cc_c10 10
 capacitor cc_c12 12
 capacitor cc_c16 16
@@ -238,7 +243,8 @@ proc mos {name cell nets {mirror 0}} {
 }
 
 # A row of transistors, one a line (name cell nets, and "mirror" for a
-# mirrored one), centred on x = centre, on top of the current channel
+# mirrored one), centred on x = centre, on top of the current channel. A row
+# too wide to clear the resistor column (row_left) is moved right.
 proc row {centre body} {
     set devices [lmap line [split $body "\n"] {
         if {[string trim $line] eq ""} { continue }
@@ -252,6 +258,9 @@ proc row {centre body} {
         set type [dict get $::cell($cell) type]
         set width [expr {$width + [gap $type [lindex $nets 3]] + $rx2 - $rx1}]
         set ::previous [list $type [lindex $nets 3]]
+    }
+    if {[info exists ::row_left] && $centre - $width / 2.0 < $::row_left} {
+        set centre [expr {$::row_left + $width / 2.0}]
     }
     set ::x [microns [dbu [expr {$centre - $width / 2.0}]]]
     set ::previous {}
@@ -328,22 +337,23 @@ proc mim {name cell x y {mirror 0}} {
 # ---------------------------------------------------------------------------
 # Mirrored rows share the axis x = 55, and so do the C_B pair above them.
 set axis 55.0
+set row_left 38.3
 set channels {}
 
 # The bottom channel also takes the lower ends of the resistor column.
-channel c1 {vss vdd pd pg xg fd {fds vr2 vr4 vr6 vr8 vr10} vx {vxs xr2 xr4} fz vbc bn rs vd {rb2 rb4 rb6}} 0
+channel c1 {vss vdd pd pg xg fd {fds vr2 vr4 vr6 vr8 vr10} vx {vxs xr2 xr4} fz vbc bn rb5 vd xt} 0
 set column_y [expr {$y + 0.3}]
 set y $column_y
 
 # followers for vx and vxs
 row $axis {
     XF1   cc_n10l1  {fd xg vx vss}
-    XSK   cc_n2l3   {vx fd vss vss}
+    XSK   cc_n20l1  {vx fd vss vss}
     XXPDV cc_n1l1   {vx pd vss vss}
     XFPD  cc_n042l1 {fd pd vss vss}
     XFPS  cc_n042l1 {fds pd vss vss}   mirror
     XXPDS cc_n1l1   {vxs pd vss vss}   mirror
-    XSKS  cc_n2l3   {vxs fds vss vss}  mirror
+    XSKS  cc_n20l1  {vxs fds vss vss}  mirror
     XF2   cc_n10l1  {fds xg vxs vss}   mirror
 }
 
@@ -358,10 +368,12 @@ row $axis {
     XFB6  cc_p2l05  {fds pg vdd vdd}   mirror
 }
 
-# replica stack
-channel c3 {xg pdb vdd xa bp}
+# replica stack and its string switches
+channel c3 {vss pd xg pdb vdd xa xt xr4 boostb bp}
 row $axis {
-    XXPD  cc_p042l1  {xg pdb vdd vdd}
+    XXPD  cc_n042l1  {xg pd vss vss}
+    XXT   cc_p1l05   {xt pd vdd vdd}
+    XXB   cc_p1l05   {xr4 boostb xt vdd}
     XXP   cc_p150l05 {xg xg xa xa}
     XPD   cc_p2l2    {bp bp vdd vdd}
     XPPD  cc_p042l1  {bp pdb vdd vdd}
@@ -369,36 +381,38 @@ row $axis {
 
 # NMOS mirror units
 channel c4 {bp xg vss tmr pg nd}
+# The core's sinks are four fingers each, between the unit copies.
 row $axis {
     XPS1  cc_n1l2   {bp nd vss vss}
     XPS2  cc_n1l2   {bp nd vss vss}
     XXS1  cc_n1l2   {xg nd vss vss}
-    XRN1  cc_n1l2   {nd nd vss vss}
-    XST1  cc_n1l2   {tmr nd vss vss}
-    XRN2  cc_n1l2   {pg nd vss vss}
-    XXS2  cc_n1l2   {xg nd vss vss}
-    XPS3  cc_n1l2   {bp nd vss vss}
-    XPS4  cc_n1l2   {bp nd vss vss}
+    XST1a cc_n1l2   {tmr nd vss vss}
+    XRN1  cc_n1l2x4 {nd nd vss vss}
+    XRN2  cc_n1l2x4 {pg nd vss vss}    mirror
+    XST1b cc_n1l2   {tmr nd vss vss}   mirror
+    XXS2  cc_n1l2   {xg nd vss vss}    mirror
+    XPS3  cc_n1l2   {bp nd vss vss}    mirror
+    XPS4  cc_n1l2   {bp nd vss vss}    mirror
 }
 
 # PMOS mirror units
-# XRP2 is drawn as two halves of four fingers with the unit XRP1 centred
-# between them; the halves sit in their own well on rs.
+# XRP2 is drawn as two halves of three fingers with the four-finger XRP1
+# centred between them; the halves sit in their own well on rs.
 channel c5 {vd vbc nds vdd pg rs nd}
 row $axis {
     XTB   cc_p2l05  {nds pg vdd vdd}
     XBS1  cc_p2l05  {vbc pg vdd vdd}
     XBS2  cc_p2l05  {vbc pg vdd vdd}
-    XRP2a cc_p32l05 {nd pg rs rs}
-    XRP1  cc_p2l05  {pg pg vdd vdd}
-    XRP2b cc_p32l05 {nd pg rs rs}      mirror
+    XRP2a cc_p24l05 {nd pg rs rs}
+    XRP1  cc_p2l05x4 {pg pg vdd vdd}
+    XRP2b cc_p24l05 {nd pg rs rs}      mirror
     XBS3  cc_p2l05  {vbc pg vdd vdd}   mirror
     XBS4  cc_p2l05  {vbc pg vdd vdd}   mirror
     XVP   cc_p2l05  {vd pg vdd vdd}    mirror
 }
 
 # start-up and wake boost, clamps
-channel c6 {vd rb5 vss vdd pd pdb tmr boostb tsn pg nd}
+channel c6 {vd rb5 vr4 vss vdd pd pdb tmr boostb tsn pg nd}
 row $axis {
     XST2  cc_p042l1 {tmr pdb vdd vdd}
     XST3  cc_p042l1 {boostb tmr vdd vdd}
@@ -411,10 +425,11 @@ row $axis {
     XST7  cc_n042l4 {pg tmr pd vss}
     XRPD2 cc_n042l1 {nd pd vss vss}
     XVPD  cc_n042l1 {vd pd vss vss}
+    XVB   cc_n042l1 {vr4 tmr vss vss}
 }
 
-# column load bias
-channel c7 {vss vdd pd smp smpb vbn bn vbc}
+# column load bias and its wake boost
+channel c7 {vss vdd pd smp smpb vbn bn vbc pdb boostb nd ctm cbb csn xbb}
 row $axis {
     XBSP  cc_p042l1 {bn smpb vbn vdd}
     XBSN  cc_n042l1 {bn smp vbn vss}
@@ -422,19 +437,28 @@ row $axis {
     XBPD2 cc_n042l1 {bn pd vss vss}
     XBN   cc_n1l4   {bn bn vss vss}
     XBPD1 cc_n042l1 {vbc pd vss vss}
+    XBBa  cc_p042l1 {xbb pd vdd vdd}
+    XBBb  cc_p042l1 {vbc cbb xbb vdd}
+    XCU   cc_p042l1 {ctm boostb vdd vdd}
+    XCI1  cc_p042l1 {cbb ctm vdd vdd}
+    XCI2  cc_n042l1 {cbb ctm vss vss}
+    XCS1  cc_n042l1 {ctm cbb csn vss}
+    XCS2  cc_n042l1 {csn pdb vss vss}
+    XCDa  cc_n1l2   {ctm nd vss vss}
+    XCDb  cc_n1l2   {ctm nd vss vss}
 }
 
 # power-down inverter and sample buffers
 channel c8 {vss vdd pd pdb sample smpb smp smpdb smpd}
 row $axis {
     XLPDP cc_p042l1 {pdb pd vdd vdd}
-    XLSP1 cc_p042l1 {smpb sample vdd vdd}
-    XLSP2 cc_p042l1 {smp smpb vdd vdd}
+    XLSP1 cc_p1l05  {smpb sample vdd vdd}
+    XLSP2 cc_p1l05  {smp smpb vdd vdd}
     XLSP3 cc_p042l1 {smpdb smp vdd vdd}
     XLSP4 cc_p042l1 {smpd smpdb vdd vdd}
     XLPDN cc_n042l1 {pdb pd vss vss}
-    XLSN1 cc_n042l1 {smpb sample vss vss}
-    XLSN2 cc_n042l1 {smp smpb vss vss}
+    XLSN1 cc_n1l05  {smpb sample vss vss}
+    XLSN2 cc_n1l05  {smp smpb vss vss}
     XLSN3 cc_n042l1 {smpdb smp vss vss}
     XLSN4 cc_n042l1 {smpd smpdb vss vss}
 }
@@ -459,19 +483,22 @@ row $axis {
 # ---------------------------------------------------------------------------
 # Resistor column
 # ---------------------------------------------------------------------------
-# XR18, XR60 and XR80 stand on the bottom channel from the left edge. The
-# channel over XR80 takes its upper ends and the line switch row, so it
-# starts at the higher of the two.
+# XR18, XR60, XR80 and XRC stand on the bottom channel from the left edge.
+# The channel over XR80 takes the upper ends of XR80 and XRC and the line
+# switch row, so it starts at the higher of the two.
 set r80 [dict get $cell(cc_r80) ring]
 set column_top [expr {$column_y + [lindex $r80 3] - [lindex $r80 1] + 0.3}]
-channel c10 {vss vdd vd bp {enm enr} {enmb enrb} {vbp_main vbp_rep} {plm plr rb1 rb3 rb7} {vr1 vr3 vr5 vr7 vr9} {xr1 xr3} rb5 xa} \
+channel c10 {vss vdd vd bp {enm enr} {enmb enrb} {vbp_main vbp_rep} {plm plr} {vr1 vr3 vr5 vr7 vr9} {xr1 xr3} rs xa} \
     [expr {max($y, $column_top)}]
 
-# reference (A), Vd (B) and vx drop (C) strings, interleaved as
-# D B A B C B A B A B C B A A B C B A B A B C B A C D
+# Vd (B) and vx drop (C) strings, interleaved as D B B C B B C ... B D
 res XR80 cc_r80 12.77 $column_y \
-    {- vd vdd vr2 vdd vr2 rb2 vr4 rb2 vr4 xr2 vr6 rb4 rb4 vr6 xr2 vr8 rb6 vr8 rb6 vr10 xr4 vr10 rs xr4 -} \
-    {- vr1 rb1 vr1 xr1 vr3 rb1 vr3 rb3 vr5 xr1 vr5 rb3 rb5 vr7 xr3 vr7 rb5 vr9 rb7 vr9 xr3 vss rb7 xa -} c10 c1
+    {- vd vr2 xt vr2 vr4 xr2 vr4 vr6 xr2 vr6 vr8 xr4 vr8 vr10 xr4 vr10 -} \
+    {- vr1 vr1 xr1 vr3 vr3 xr1 vr5 vr5 xr3 vr7 vr7 xr3 vr9 vr9 xa vss -} c10 c1
+
+# reference resistor, three parallel pairs in series, right of XR80
+set r80_width [expr {[lindex $r80 2] - [lindex $r80 0]}]
+res XRC cc_r49 [expr {12.77 + $r80_width + 1.0}] $column_y {- vdd vdd rb5 rb5 rb5 rb5 -} {- rb4 rb4 rb4 rb4 rs rs -} c10 c1
 
 # column load string, strapped at the top
 res XR60 cc_r60 5.64 $column_y {- vbc bc2 bc2 bn -} {- bc1 bc1 bc3 bc3 -} "" c1
@@ -489,6 +516,7 @@ pin fz $jog_x $fz_y c1
 # Rows over the column
 # ---------------------------------------------------------------------------
 # line switches and plate drivers
+unset row_left
 row $axis {
     XPLMD cc_n1l015 {plm enmb vd vss}
     XPLMG cc_n1l015 {plm enm vss vss}
@@ -540,6 +568,7 @@ foreach {name kind x} {
     XCFS cc_c16 24.36
     XCT  cc_c10 43.46
     XCBP cc_c10 56.56
+    XCC  cc_c6  76.0
 } {
     mim $name $kind $x [expr {-1.9 - [dict get $cell($kind) side]}]
 }
@@ -596,6 +625,7 @@ spine vdd         61.6
 spine vdd         74.5
 spine vdd         55.06  [plate XCT bottom]
 spine vdd         68.16  [plate XCBP bottom]
+spine vdd         [lindex $mims(XCC) 1] [plate XCC bottom]
 spine vss         56.0
 spine vss         73.0
 spine vss         22.6   [plate XCVD bottom] c1
@@ -610,6 +640,14 @@ spine vd          15.0   [plate XCVD top]
 spine vx          28.6   [plate XCFD bottom]
 spine rs          33.9
 spine rb5         34.6
+# string switch and boost nets over XR80, each between pins of its own
+proc segment_x {name cell k} {
+    return [expr {[lindex $::placed($name) 0] + [dict get $::cell($cell) x1] + $k * [dict get $::cell($cell) pitch]}]
+}
+spine xt          [expr {[segment_x XR80 cc_r80 3] + 0.45}]
+spine vr4         [segment_x XR80 cc_r80 6]
+spine boostb      [segment_x XR80 cc_r80 9]
+spine xr4         [segment_x XR80 cc_r80 13]
 
 # rows
 # A supply spine stands between the reference's resistor nodes and the
@@ -640,6 +678,7 @@ spine nd          62.4
 spine enr         63.5
 spine enrb        64.3
 spine bp          66.0   [plate XCBP top]
+spine ctm         [lindex $mims(XCC) 0] [plate XCC top]
 spine plr         69.35  [plate XCBR bottom]
 
 # ---------------------------------------------------------------------------
