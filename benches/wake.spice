@@ -130,5 +130,12 @@ end
 
 let ready_us = (worst - t_pd)*1e6
 echo "ready_us = $&ready_us"
+
+* reference branch at the end of sampling, from its final value
+let ref = abs(i(vref))
+meas tran ref_final avg ref from=3.5u to=3.6u
+meas tran ref_sampled find ref at=$&t_sample
+let ref_error_pct = 100*(ref_sampled/ref_final - 1)
+echo "ref_error_pct = $&ref_error_pct"
 .endc
 .end
