@@ -270,11 +270,12 @@ XCFD fz  vx         sky130_fd_pr__cap_mim_m3_1 w=26   l=26                      
 
 * shunt sink, gate straight from fd
 * The Miller cap from fd to vx makes the sink answer a load step at once and
-* sets the loop's dominant pole. W/L 20 keeps the sink in weak inversion, so
-* it keeps its gm with vx 60 mV above ground at ss_cold and fd moves little
-* on a 1 uA step. At W/L 2/3 it sat in triode there and vx was 15 mV off 16
-* clocks after ungating.
-XSK   vx fd  vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 as=2.9 ad=2.9 ps=21.16 pd=21.16
+* sets the loop's dominant pole. At W/L 6 the sink keeps most of its gm with
+* vx 60 mV above ground at ss_cold, so fd moves little on a 1 uA step. At
+* W/L 2/3 it sat in triode there and vx was 15 mV off 16 clocks after
+* ungating. W/L 20 settled vx as well but left fd 0.22 V above vx at ff_hot,
+* where the follower's gain fell and the window rose by 4 clocks.
+XSK   vx fd  vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=2 as=1.74 ad=1.74 ps=12.58 pd=12.58
 XXPDV vx pd  vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * ---------------------------------------------------------------------------
@@ -292,7 +293,7 @@ XFB5 fds pg vdd vdd sky130_fd_pr__pfet_01v8    w=2    l=0.5      as=0.58 ad=0.58
 XFB6 fds pg vdd vdd sky130_fd_pr__pfet_01v8    w=2    l=0.5      as=0.58 ad=0.58 ps=4.58  pd=4.58
 XFPS fds pd vss vss sky130_fd_pr__nfet_01v8    w=0.42 l=1        as=0.12 ad=0.12 ps=1.42  pd=1.42
 XCFS fds vxs        sky130_fd_pr__cap_mim_m3_1 w=16   l=16                                           ; 512 fF
-XSKS vxs fds vss vss sky130_fd_pr__nfet_01v8   w=20   l=1  nf=4  as=2.9  ad=2.9  ps=21.16 pd=21.16  ; as the vx sink
+XSKS vxs fds vss vss sky130_fd_pr__nfet_01v8   w=20   l=1  nf=4  as=2.9  ad=2.9  ps=21.16 pd=21.16  ; weak inversion at ss_cold
 XXPDS vxs pd vss vss sky130_fd_pr__nfet_01v8   w=1    l=1        as=0.29 ad=0.29 ps=2.58  pd=2.58
 
 .ends current_control

@@ -123,6 +123,7 @@ mosfet cc_n1l1    sky130_fd_pr__nfet_01v8 {w 1 l 1}
 mosfet cc_n1l2    sky130_fd_pr__nfet_01v8 {w 1 l 2}
 mosfet cc_n1l2x4  sky130_fd_pr__nfet_01v8 {w 1 l 2 nf 4}
 mosfet cc_n20l1   sky130_fd_pr__nfet_01v8 {w 5 l 1 nf 4}
+mosfet cc_n6l1    sky130_fd_pr__nfet_01v8 {w 3 l 1 nf 2}
 mosfet cc_n1l4    sky130_fd_pr__nfet_01v8 {w 1 l 4}
 mosfet cc_n10l1   sky130_fd_pr__nfet_01v8 {w 5 l 1 nf 2}
 mosfet cc_p042l1  sky130_fd_pr__pfet_01v8 {w 0.42 l 1}
@@ -348,7 +349,7 @@ set y $column_y
 # followers for vx and vxs
 row $axis {
     XF1   cc_n10l1  {fd xg vx vss}
-    XSK   cc_n20l1  {vx fd vss vss}
+    XSK   cc_n6l1   {vx fd vss vss}
     XXPDV cc_n1l1   {vx pd vss vss}
     XFPD  cc_n042l1 {fd pd vss vss}
     XFPS  cc_n042l1 {fds pd vss vss}   mirror
