@@ -161,7 +161,7 @@ XBPD2 bn  pd  vss vss sky130_fd_pr__nfet_01v8   w=0.42 l=1   as=0.12 ad=0.12 ps=
 * so without it the column was still falling when the precharge ended, and
 * at ss_cold the comparators did not flip.
 XCC   ctm vdd          sky130_fd_pr__cap_mim_m3_1 w=6    l=6                                   ; 72 fF and 27 fF of wiring
-XCU   ctm boostb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XCU   ctm boostb vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XCDa  ctm nd     vss vss sky130_fd_pr__nfet_01v8 w=1    l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; 2 units
 XCDb  ctm nd     vss vss sky130_fd_pr__nfet_01v8 w=1    l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XCI1  cbb ctm    vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42

@@ -128,6 +128,7 @@ mosfet cc_n1l4    sky130_fd_pr__nfet_01v8 {w 1 l 4}
 mosfet cc_n10l1   sky130_fd_pr__nfet_01v8 {w 5 l 1 nf 2}
 mosfet cc_p042l1  sky130_fd_pr__pfet_01v8 {w 0.42 l 1}
 mosfet cc_p1l05   sky130_fd_pr__pfet_01v8 {w 1 l 0.5}
+mosfet cc_p1l1    sky130_fd_pr__pfet_01v8 {w 1 l 1}
 mosfet cc_p2l05   sky130_fd_pr__pfet_01v8 {w 2 l 0.5}
 mosfet cc_p2l05x4 sky130_fd_pr__pfet_01v8 {w 2 l 0.5 nf 4}
 mosfet cc_p2l2    sky130_fd_pr__pfet_01v8 {w 2 l 2}
@@ -440,7 +441,7 @@ row $axis {
     XBPD1 cc_n042l1 {vbc pd vss vss}
     XBBa  cc_p042l1 {xbb pd vdd vdd}
     XBBb  cc_p042l1 {vbc cbb xbb vdd}
-    XCU   cc_p042l1 {ctm boostb vdd vdd}
+    XCU   cc_p1l1   {ctm boostb vdd vdd}
     XCI1  cc_p042l1 {cbb ctm vdd vdd}
     XCI2  cc_n042l1 {cbb ctm vss vss}
     XCS1  cc_n042l1 {ctm cbb csn vss}
