@@ -9,12 +9,16 @@
 * tail copies the current-control diode, 1 uA
 XMT   cs    vtail vdd   vdd   sky130_fd_pr__pfet_01v8 w=4   l=2   as=1.16  ad=1.16  ps=8.58  pd=8.58
 
-* W/L 300 keeps the pair in deep weak inversion, so the 2:1 offset is n*UT*ln2
+* W/L 430 keeps the pair in deep weak inversion, so the 2:1 offset is n*UT*ln2
+* L 0.35 rather than 0.5 takes a fifth off the gate capacitance, which the
+* couplings divide against, at the same offset at the gates. Below L 0.3
+* the offset at the gates grows with drain-induced barrier lowering faster
+* than c does (6 mV more at L 0.2).
 * n-well on the common source lowers VSG by the body effect
 * drawn as two halves of 15 fingers in a common-centroid quad, each half
 * ending on a drain stripe, so 16 drain and 15 source stripes of 0.29 um
-XM1   diode g1    cs    cs    sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=30 as=21.75 ad=23.2 ps=158.7 pd=169.3
-XM2   out   g2    cs    cs    sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=30 as=21.75 ad=23.2 ps=158.7 pd=169.3
+XM1   diode g1    cs    cs    sky130_fd_pr__pfet_01v8 w=150 l=0.35 nf=30 as=21.75 ad=23.2 ps=158.7 pd=169.3
+XM2   out   g2    cs    cs    sky130_fd_pr__pfet_01v8 w=150 l=0.35 nf=30 as=21.75 ad=23.2 ps=158.7 pd=169.3
 
 * ---------------------------------------------------------------------------
 * Mirror on vx with switched second leg

@@ -63,7 +63,7 @@ proc pin {name layer x y} {
 set pfet sky130_fd_pr__pfet_01v8
 set nfet sky130_fd_pr__nfet_01v8
 
-device preamp_pair_half  $pfet {w 5 l 0.5 nf 16 guard 0}
+device preamp_pair_half  $pfet {w 5 l 0.35 nf 16 guard 0}
 device preamp_mirror_row $nfet {w 5 l 1 nf 3 guard 0}
 device preamp_mirror_end $nfet {w 5 l 1 nf 1 guard 0}
 device preamp_tail       $pfet {w 4 l 2 viagt 100}
@@ -106,8 +106,8 @@ set y_bottom   -23.0
 # ---------------------------------------------------------------------------
 # Rows hold A B over B A, A being XM1 (g1, diode) and B XM2 (g2, out). The
 # dummies at the row ends have gate, source and drain on cs.
-set pitch 0.79
-set half  6.715
+set pitch 0.64
+set half  5.515
 set row   3.77
 
 proc stripe {side k} { expr {$side * $::half + ($k - 8) * $::pitch} }
@@ -150,6 +150,15 @@ foreach s {1 -1} {
     set y2 [expr {$y_pad + 0.115}]
     rect m1 [expr {[finger -1 1] - 0.23}] $y1 [expr {[finger -1 15] + 0.23}] $y2
     rect m1 [expr {[finger 1 0] - 0.23}]  $y1 [expr {[finger 1 14] + 0.23}]  $y2
+
+    # Outer gate pads widened to the metal1 area rule, which a 0.35 um
+    # finger's own pad misses
+    foreach side {-1 1} {
+        for {set j 0} {$j < 16} {incr j} {
+            set x [finger $side $j]
+            rect m1 [expr {$x - 0.17}] [expr {$s * 6.46}] [expr {$x + 0.17}] [expr {$s * 6.72}]
+        }
+    }
 
     # dummy gates onto their outer stripes
     set y_end [expr {$s * 1.27}]
