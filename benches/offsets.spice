@@ -34,8 +34,12 @@ Itdm   vtail_main 0 1u
 Xtdr   vtail_rep  vtail_rep  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 Itdr   vtail_rep  0 1u
 
-* vx from the replica stack: 0.2 V of tail drop, one pair side in auto-zero
-* and a mirror device as follower, each at 0.5 uA
+* vx as the current control makes it: the replica stack drives a
+* flipped-voltage follower, whose shunt sink takes up the charge that the
+* gates return through the mirrors after the precharge. A plain follower on
+* a fixed sink let vx still fall by 37 mV/us at the end of auto-zero at
+* ss_cold, where the column's rail has settled, and that slope read as up
+* to 2 mV of main offset.
 XXR1   vdd  xr1  0 sky130_fd_pr__res_high_po w=0.35 l=80
 XXR2   xr1  xr2  0 sky130_fd_pr__res_high_po w=0.35 l=80
 XXR3   xr2  xr3  0 sky130_fd_pr__res_high_po w=0.35 l=80
@@ -43,9 +47,14 @@ XXR4   xr3  xr4  0 sky130_fd_pr__res_high_po w=0.35 l=80
 XXR5   xr4  xa   0 sky130_fd_pr__res_high_po w=0.35 l=80
 XXP    xg   xg   xa  xa  sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=30 as=43.5 ad=43.5 ps=317.4 pd=317.4
 Ixg    xg   0    0.5u
-XXF    vdd  xg   vx  0   sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 as=2.9 ad=2.9 ps=21.16 pd=21.16
-Ixf    vx   0    2.5u
-Cvx    vx   0    2p
+XFP    fp   fp   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+Ifp    fp   0    0.25u
+XFB1   fd   fp   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XFB2   fd   fp   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XXF    fd   xg   vx  0   sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 as=2.9 ad=2.9 ps=21.16 pd=21.16
+XRZ    fd   fz   0   sky130_fd_pr__res_high_po w=0.35 l=18
+XCFD   fz   vx   sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+XSK    vx   fd   0   0   sky130_fd_pr__nfet_01v8 w=2 l=3 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * ---------------------------------------------------------------------------
 * Ramp and column line
@@ -71,7 +80,7 @@ Xlr    vx  out_rep  vx 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16
 
 .control
 set num_threads=1
-save ramp col out_main out_rep vx
+save ramp col out_main out_rep vx xrep.g1 xrep.g2
 tran 5n 36u
 
 * levels at the end of auto-zero, outputs against their mirror rail
@@ -81,6 +90,8 @@ meas tran main_az find main_out at=1.99u
 meas tran rep_az  find rep_out  at=1.99u
 meas tran ramp_az find v(ramp)     at=1.99u
 meas tran col_az  find v(col)      at=1.99u
+meas tran g1_az   find v(xrep.g1)   at=1.99u
+meas tran g2_az   find v(xrep.g2)   at=1.99u
 
 * first return to those levels on the falling ramp
 meas tran t_main when main_out=main_az fall=1 from=4u
@@ -89,10 +100,18 @@ meas tran ramp_main find v(ramp) at=t_main
 meas tran col_main  find v(col)  at=t_main
 meas tran ramp_rep  find v(ramp) at=t_rep
 meas tran col_rep   find v(col)  at=t_rep
+meas tran g1_rep    find v(xrep.g1) at=t_rep
+meas tran g2_rep    find v(xrep.g2) at=t_rep
 
 let main_offset_mv    = 1000*((ramp_main - col_main) - (ramp_az - col_az))
 let replica_offset_mv = 1000*((ramp_rep - col_rep) - (ramp_az - col_az))
 echo "main_offset_mv = $&main_offset_mv"
 echo "replica_offset_mv = $&replica_offset_mv"
+
+* replica coupling, gate offset over pin offset
+let replica_gate_offset_mv = 1000*((g1_rep - g2_rep) - (g1_az - g2_az))
+let replica_coupling       = replica_gate_offset_mv / replica_offset_mv
+echo "replica_gate_offset_mv = $&replica_gate_offset_mv"
+echo "replica_coupling = $&replica_coupling"
 .endc
 .end
