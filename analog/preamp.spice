@@ -9,16 +9,16 @@
 * tail copies the current-control diode, 1 uA
 XMT   cs    vtail vdd   vdd   sky130_fd_pr__pfet_01v8 w=4   l=2   as=1.16  ad=1.16  ps=8.58  pd=8.58
 
-* W/L 430 keeps the pair in deep weak inversion, so the 2:1 offset is n*UT*ln2
-* L 0.35 rather than 0.5 takes a fifth off the gate capacitance, which the
-* couplings divide against, at the same offset at the gates. Below L 0.3
-* the offset at the gates grows with drain-induced barrier lowering faster
-* than c does (6 mV more at L 0.2).
+* W/L 375 keeps the pair in deep weak inversion, so the 2:1 offset is n*UT*ln2
+* L 0.4 rather than 0.5 cuts each gate from 185 to 157 fF at ff_hot, which
+* the couplings divide against, at the same offset at the gates. A shorter
+* pair loses VSG, which is the headroom of the output-side device at a
+* full-scale flip, and L 0.35 put that flip 1.5 LSB late at ff_hot.
 * n-well on the common source lowers VSG by the body effect
 * drawn as two halves of 15 fingers in a common-centroid quad, each half
 * ending on a drain stripe, so 16 drain and 15 source stripes of 0.29 um
-XM1   diode g1    cs    cs    sky130_fd_pr__pfet_01v8 w=150 l=0.35 nf=30 as=21.75 ad=23.2 ps=158.7 pd=169.3
-XM2   out   g2    cs    cs    sky130_fd_pr__pfet_01v8 w=150 l=0.35 nf=30 as=21.75 ad=23.2 ps=158.7 pd=169.3
+XM1   diode g1    cs    cs    sky130_fd_pr__pfet_01v8 w=150 l=0.4 nf=30 as=21.75 ad=23.2 ps=158.7 pd=169.3
+XM2   out   g2    cs    cs    sky130_fd_pr__pfet_01v8 w=150 l=0.4 nf=30 as=21.75 ad=23.2 ps=158.7 pd=169.3
 
 * ---------------------------------------------------------------------------
 * Mirror on vx with switched second leg
@@ -43,9 +43,13 @@ XMS   leg   skew  vx    vss   sky130_fd_pr__nfet_01v8 w=1   l=0.15      as=0.29 
 * ---------------------------------------------------------------------------
 * Auto-zero switches
 * ---------------------------------------------------------------------------
-* minimum NMOS switches, one each side, so their injection is common-mode
-XSR   g1    az    diode vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     as=0.122 ad=0.122 ps=1.42  pd=1.42
-XSP   g2    az    out   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     as=0.122 ad=0.122 ps=1.42  pd=1.42
+* one each side, so their injection is common-mode
+* At ff_hot the gates sit near 1.07 V under a 1.9 V drive, where a minimum
+* switch is below threshold and a seed with a high threshold left the main
+* gates 18 mV from settled at the end of auto-zero (window 126 clocks).
+* W 2 passes about five times the current with half the threshold spread.
+XSR   g1    az    diode vss   sky130_fd_pr__nfet_01v8 w=2    l=0.15     as=0.58  ad=0.58  ps=4.58  pd=4.58
+XSP   g2    az    out   vss   sky130_fd_pr__nfet_01v8 w=2    l=0.15     as=0.58  ad=0.58  ps=4.58  pd=4.58
 
 * ---------------------------------------------------------------------------
 * Gate precharge while the tail is sampled
@@ -63,7 +67,7 @@ XSP   g2    az    out   vss   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15     as=0.122
 XQR   vdd   precharge diode vss sky130_fd_pr__nfet_01v8 w=0.42 l=8      as=0.122 ad=0.122 ps=1.42  pd=1.42
 XQP   vdd   precharge out   vss sky130_fd_pr__nfet_01v8 w=0.42 l=8      as=0.122 ad=0.122 ps=1.42  pd=1.42
 
-* sized as the auto-zero switches, and open 300 ns before auto-zero starts,
+* minimum switches, open 300 ns before auto-zero starts,
 * which overwrites their injection
 XPR   g1    precharge diode vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   as=0.122 ad=0.122 ps=1.42  pd=1.42
 XPP   g2    precharge out   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15   as=0.122 ad=0.122 ps=1.42  pd=1.42

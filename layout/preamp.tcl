@@ -63,11 +63,12 @@ proc pin {name layer x y} {
 set pfet sky130_fd_pr__pfet_01v8
 set nfet sky130_fd_pr__nfet_01v8
 
-device preamp_pair_half  $pfet {w 5 l 0.35 nf 16 guard 0}
+device preamp_pair_half  $pfet {w 5 l 0.4 nf 16 guard 0}
 device preamp_mirror_row $nfet {w 5 l 1 nf 3 guard 0}
 device preamp_mirror_end $nfet {w 5 l 1 nf 1 guard 0}
 device preamp_tail       $pfet {w 4 l 2 viagt 100}
 device preamp_switch     $nfet {w 0.42 l 0.15 viagb 100}
+device preamp_az_switch  $nfet {w 2 l 0.15 viagb 100}
 device preamp_follower   $nfet {w 0.42 l 8 viagt 100}
 device preamp_skew       $nfet {w 1 l 0.15 viagt 100}
 device preamp_clamp      $nfet {w 1 l 1 viagt 100}
@@ -106,8 +107,8 @@ set y_bottom   -23.0
 # ---------------------------------------------------------------------------
 # Rows hold A B over B A, A being XM1 (g1, diode) and B XM2 (g2, out). The
 # dummies at the row ends have gate, source and drain on cs.
-set pitch 0.64
-set half  5.515
+set pitch 0.69
+set half  5.915
 set row   3.77
 
 proc stripe {side k} { expr {$side * $::half + ($k - 8) * $::pitch} }
@@ -280,7 +281,7 @@ foreach s {-1 1} {
     set x_pre   [expr {$s * 19.6}]
     set x_fol   [expr {$s * 9.5}]
     set x_strap [expr {$s * 24.8}]
-    place preamp_switch   $x_az  $y_switch
+    place preamp_az_switch $x_az [expr {$y_switch + 0.79}]
     place preamp_switch   $x_pre $y_switch
     place preamp_follower $x_fol $y_follower
 
@@ -313,7 +314,7 @@ foreach s {-1 1} {
     via $x_drain 7.0 2 3
 
     # switch gates up to their lines
-    wire m1 0.3 $x_az  [expr {$y_switch + 0.485}] $x_az  $y_az
+    wire m1 0.3 $x_az  [expr {$y_switch + 2.065}] $x_az  $y_az
     wire m1 0.3 $x_pre [expr {$y_switch + 0.485}] $x_pre $y_precharge
     via $x_az  $y_az 1 2
     via $x_pre $y_precharge 1 2
