@@ -281,6 +281,8 @@ foreach s {-1 1} {
     set x_pre   [expr {$s * 19.6}]
     set x_fol   [expr {$s * 9.5}]
     set x_strap [expr {$s * 24.8}]
+    # the taller auto-zero switch is raised so that its ring and spare pad
+    # sit on the precharge switch's line
     place preamp_az_switch $x_az [expr {$y_switch + 0.79}]
     place preamp_switch   $x_pre $y_switch
     place preamp_follower $x_fol $y_follower
