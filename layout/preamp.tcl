@@ -152,8 +152,8 @@ foreach s {1 -1} {
     rect m1 [expr {[finger -1 1] - 0.23}] $y1 [expr {[finger -1 15] + 0.23}] $y2
     rect m1 [expr {[finger 1 0] - 0.23}]  $y1 [expr {[finger 1 14] + 0.23}]  $y2
 
-    # Outer gate pads widened to the metal1 area rule, which a 0.35 um
-    # finger's own pad misses
+    # Outer gate pads widened to the metal1 area rule, which the pad of a
+    # finger shorter than 0.5 um misses
     foreach side {-1 1} {
         for {set j 0} {$j < 16} {incr j} {
             set x [finger $side $j]
