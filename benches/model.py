@@ -231,10 +231,14 @@ def density_transitions(levels, codes, first, last):
     codes = codes.astype(int)
     lowest, highest = codes.min() + 1, codes.max()
     if highest - lowest < 2:
-        raise ValueError("the sweep gives fewer than four codes")
+        raise TooFewCodes("the sweep gives fewer than four codes")
     counts = np.bincount(codes, minlength=highest + 1)
     below = np.cumsum(counts)[lowest - 1:highest]
     return first + (last - first) * below / codes.size
+
+
+class TooFewCodes(ValueError):
+    """A sweep whose codes leave no DNL to measure beyond the missing ones."""
 
 
 def toggle_cut_pct(gated, ungated):
@@ -339,11 +343,19 @@ def main():
                       for part in range(DENSITY_PARTS)])
     if data.shape[1] != 2 or data.shape[0] != int(totals.pop()):
         raise ValueError("the density files do not hold one level and code a row")
-    linearity = dnl_inl(density_transitions(data[:, 0], data[:, 1], first, last))
     print(f"lowest_code = {int(data[:, 1].min())}")
     print(f"highest_code = {int(data[:, 1].max())}")
-    print(f"dnl_lsb = {linearity.worst_dnl:.4f}")
-    print(f"inl_lsb = {linearity.worst_inl:.4f}")
+    try:
+        linearity = dnl_inl(density_transitions(data[:, 0], data[:, 1], first, last))
+    except TooFewCodes as error:
+        # A converter that never leaves a few codes misses every other one,
+        # so its DNL is -1. No INL line is printed, which fails that row,
+        # and the window figures above stay readable.
+        print(f"model bench: {error}; every other code is missing")
+        print("dnl_lsb = -1.0000")
+    else:
+        print(f"dnl_lsb = {linearity.worst_dnl:.4f}")
+        print(f"inl_lsb = {linearity.worst_inl:.4f}")
 
     # Code spread with the noise on, at mid-scale
     log = run_model(parameters + [f"+noise_v={noise_v:.6e}", "+mode=repeat",

@@ -276,3 +276,96 @@ listed in the following table.
      - Both model outputs take their level at the ramp top from their
        crossing.
      - logic bench case "reset main low at ramp start"
+
+5 Drawn core
+============
+
+The tree with the drawn preamp and current control, the model, the logic's
+flow and the datasheet was read again as a design review, with the
+window, codes, offsets and wake decks run at the cases named below (the
+review of the drawn core in the design review of the column plan). The
+cases found and their fixes are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Case
+     - Severity
+     - Fix
+     - Covering test
+   * - 25
+     - The wake row read 1.949 us at ss_cold on the extracted core
+       (0.94 us on the schematic). A reference core of 0.25 uA turned 1 to
+       2 fF of coupling from nodes still slewing at the end of sampling
+       (the followers' gates, and Vd, lifted 0.9 V by the boost) into a
+       6% error of the sampled tails.
+     - high
+     - Reference core at four times the unit current with a 6:1 density
+       ratio, Vd and the vx stack kept off the boost, xg clamped to
+       ground in power-down, a column boost timer after the reference
+       boost (design notes 6.10). The wake bench prints the reference's
+       own error at the end of sampling.
+     - wake row, every corner; wake_high_supply; wake at the four
+       crossings (make crossings); own row wake_margin (0.9 us, open)
+   * - 26
+     - The window read 93.1 clocks over 20 seeds at ff_hot, because the
+       coupling of the input gates was 0.80 to 0.84 against the planned
+       0.95, and the preamp's own row admitted 45 mV.
+     - high
+     - Pair at L 0.4, auto-zero switches of W 2, the offsets bench prints
+       the coupling, and the replica offset row is held to 25 to 43 mV
+       (design notes 4.5).
+     - window row, 20 seeds a corner; own rows window_margin (38 to 90
+       clocks, 20 seeds) and window_full_scale (near 900 LSB); preamp
+       replica_offset row
+   * - 27
+     - The start-up bench judged each probe against its own average at
+       the end of the run, so a reference that never starts passed.
+     - high
+     - Each final current is held within 10% of its value at the running
+       operating point of the corner, the loads are the real preamps,
+       second stages and column load, and a 10 us supply ramp is added.
+     - startup row and own row startup_slow_supply; planted fault
+       kick_swapped (kick devices with their targets swapped)
+   * - 28
+     - The full-scale deck stopped at cycle 1400, short of a flip above
+       about 1000 LSB, and the model's delay was flat beyond 936 LSB.
+     - medium
+     - Full-scale deck near 1015 LSB to the end of the ramp at every
+       corner, read after the latch; model fit point near 1000 LSB;
+       make full_scale_seeds over 20 seeds a corner (design notes 10.2).
+     - full_scale row; inl and model_agreement rows; full_scale_seeds
+       target, recorded with its misses
+   * - 29
+     - The TM=10 dark report was read at 12.44 us, before a conversion
+       that never stops writes 127, so the reset value 0 passed a
+       replica that never trips.
+     - medium
+     - The report is read after the row ends.
+     - window_report_dark row; scratch run with the replica held high
+       reads 127 (design notes 10.3); logic bench case
+   * - 30
+     - The codes were read at a fixed 12.44 us, and a 237 LSB step at ff,
+       1.7 V, 85 C flips 3 clocks before that.
+     - medium
+     - Each code is read 8 clocks after its own signal main flip, in a
+       run long enough for the latest flip at any corner or crossing;
+       the same in the dark-code and gating decks.
+     - codes, dark_codes and gating rows; codes at the crossings
+   * - 31
+     - row_timer ended az and raised skew on one edge, and the ramp
+       stepped on it too, so the faster buffer decided how much of the
+       2:1 step auto-zero cancelled.
+     - medium
+     - az ends at cycle 100, skew rises at 103 and the ramp steps at 106,
+       in row_timer, the row sources, the model and every bench that
+       copies the schedule.
+     - logic bench schedule checks; window, codes and offsets rows
+   * - 32
+     - make convert on a clean clone stopped for want of the layouts that
+       column.toml simulates.
+     - high
+     - make convert builds the layouts itself.
+     - .ci/run runs make convert on a clean clone of the commit

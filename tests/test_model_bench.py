@@ -122,6 +122,14 @@ def test_density_refuses_garbled_input(change):
         model.density_transitions(levels, codes, first, last)
 
 
+def test_density_names_a_stuck_converter():
+    levels, codes, first, last = _ideal_sweep(4)
+    with pytest.raises(model.TooFewCodes):
+        model.density_transitions(levels, np.full_like(codes, 1023), first, last)
+    with pytest.raises(model.TooFewCodes):
+        model.density_transitions(levels, np.minimum(codes, 2), first, last)
+
+
 # toggles
 def test_toggle_cut_known_answer_and_order():
     assert model.toggle_cut_pct(297, 1283) == pytest.approx(76.851, abs=1e-3)
