@@ -95,7 +95,7 @@ crossings: all layout
 	    echo "signoff sim crossings/column.toml window --corner $$corner --samples $(CROSSING_SEEDS)"; \
 	    $(SIGNOFF) sim crossings/column.toml window --corner $$corner --samples $(CROSSING_SEEDS) \
 	        > build/crossings/window.$$corner.log 2>&1; \
-	    grep -E "^row window " build/crossings/window.$$corner.log \
+	    grep -E "^(row |window )" build/crossings/window.$$corner.log \
 	        > build/crossings/last.txt || { tail -5 build/crossings/window.$$corner.log; exit 1; }; \
 	    cat build/crossings/last.txt | tee -a build/crossings/rows.txt; \
 	done

@@ -11,7 +11,7 @@ and its fix. Figures name the bench and corner that gave them. Each comes
 from a `signoff sim` run of that bench on the schematic as it stood at that
 step, so figures before a fix can't be reproduced from later commits. The
 figures of the present design are those of the README, from the
-`signoff run` inside `.ci/run` on commit a1eaa2b.
+`signoff run` inside `.ci/run` on commit b91254f.
 
 1 Logic in the benches
 ======================
@@ -260,6 +260,57 @@ takes each level as the mean over the 32 clocks before the main flip of
 that conversion, which is what the comparator resolves, and reads -1.08
 to -0.50 LSB at tt. The full-scale bench takes its levels the same way.
 
+4.5 Coupling of the input gates
+-------------------------------
+
+The window at ff_hot read up to 93.1 clocks over 20 seeds, against a
+design band of 38 to 90 clocks. The pair gives the planned offset at its
+gates (32.0 to 32.7 mV), but the ramp and the column line reach the gates
+through c = C/(C + C_gate) of only 0.78 to 0.82, so the pins see 38.5 to
+40.8 mV. The offsets bench now prints c and the gate offset beside the
+pin offset. Its vx model is a flipped-voltage follower with the current
+control's devices, because a plain follower on a fixed sink let vx still
+fall 37 mV/us at the end of auto-zero at ss_cold, which read as up to
+2 mV of main offset.
+
+The attempts are listed below, each on the extracted core unless stated.
+
+- Couplings of 30 x 30 um (1.8 pF), schematic. The replica never tripped.
+  The column line falls 0.3 to 0.7 V at the pixel reset release while the
+  gates float, and 1 uA of tail can't restore a larger C_P within
+  auto-zero. Couplings of 25 and 23 um lowered the window by 3 clocks but
+  left the column unsettled at the end of auto-zero (bench step 123 mV
+  instead of 86 mV at tt). Dropped.
+- A scan of the pair at 1 pF (W 75 to 300, L 0.2 to 0.5) in the offsets
+  deck, schematic. A smaller pair raises c but also its own gate offset,
+  so the pin offset stays at 37 to 44 mV; the best, near 150/0.3, is 1.2
+  to 1.4 mV lower at ff_hot. Screening only.
+- Pair 150/0.3 (schematic) and 150/0.35 (drawn). The window fell to 76.8
+  to 90.0 clocks at ff_hot, but full scale read +3.59 and +2.15 LSB at
+  ff_hot: a shorter pair loses VSG, which is the headroom of the
+  output-side device at a full-scale flip. With a mirror of 20/2 it read
+  -2.08 LSB, with 15/1.5 -1.20 LSB, but one ff_hot seed read 96.6 clocks.
+  Dropped.
+- Pair 150/0.4, drawn. The same seed read 125.8 clocks: at ff_hot the
+  gates sit near 1.07 V under a 1.9 V drive, a minimum auto-zero switch
+  is below threshold, and a seed with a high threshold left the main
+  gates 18 mV short of settled at the end of auto-zero. Auto-zero
+  switches of W 2 pass about five times the current. Kept.
+
+With the pair at 150/0.4 and the W 2 switches, c reads 0.824, 0.841 and
+0.802 at tt, ss_cold and ff_hot (offsets bench, no mismatch), and the
+window reads 70.3 to 91.4 clocks over 20 seeds a corner (CI run on
+b91254f). Each gate is 157 fF against 185 fF at ff_hot, plus about 30 fF
+of wiring, against about 1 pF of coupling, so 0.95 is out of reach
+without a larger coupling, which the column reset drop forbids. The
+replica offset row is held to 25 to 43 mV: with the delay differences of
+the two preamps (-0.8, +1.2 and +3.5 clocks at ss_cold, tt and ff_hot),
+38 to 90 clocks maps to 19.4 to 43.25 mV. The own row window_margin (38 to
+90 clocks) misses at ff_hot, where 3 of 20 seeds read 90.1 to 91.4
+clocks, and stands in signoff/pending. At ff_hot the seed spread
+(2.45 clocks) comes mostly from the main comparator's delay and offset in
+the column, not from the replica offset (0.77 mV).
+
 5 Noise
 =======
 
@@ -454,42 +505,167 @@ and the bench compared the output with its level at that moment. It now
 compares the output against vx, and reads -0.24 to +1.20 mV over three
 corners and 20 seeds (extracted).
 
+6.10 Reference at four times the unit current
+---------------------------------------------
+
+The wake row read 1.949 us at ss_cold on the extracted core (section
+6.7). The reference core now runs at 1 uA, four units on each side, with
+a 6:1 density ratio and a resistor of three parallel pairs of 49 um
+segments. A nanoampere coupled into pg or nd moves the copies four times
+less than in a core at unit current. With 8:1 the large device, nearer
+moderate inversion, gave 19% more current at tt, and 6:1 puts a unit copy
+within 1% of 0.25 uA at tt (7% lower at ss_cold, 6% higher at ff_hot).
+The boost shorts two of the three pairs. Vd stands on 4 of its 11
+segments while the boost runs, so the boost no longer lifts it, and the
+vx drop string is cut from vdd in power-down, where xg is now clamped to
+ground. The old clamp held xg at vdd and pumped vx to about 1 V at the
+power-down release, from which the vx loop slews down at only 0.37 V/us
+through its Miller capacitor. The rails' shunt sinks are W/L 6/1 (vx) and
+20/1 (vxs), and the sample buffer is W/L 1/0.5, which shortens the
+disturbance of the held gates after sampling from 8 to 11 ns to 2 to
+4 ns. A second timer (72 fF) starts when the boost ends and holds a fixed
+PMOS current on the column-load diode for 0.2 to 0.3 us more. Without it
+the faster reference let the column line still stand at 1.1 to 1.3 V when
+the precharge ended at ss_cold, and the comparators never flipped. The
+wake bench now prints ref_error_pct, the reference branch's error from
+its final value when sampling ends.
+
+The attempts, screened on the schematic with the extracted couplings of
+the named nets and then run extracted, are listed below.
+
+1. Core at four units, 6:1, 80 um segments, a 2x boost. The boost ended
+   at 0.75 us at ss_cold, with tails 10.9% off. Dropped.
+2. 8:1, two timer units, the Vd and vx drop strings shorted in the
+   boost. The reference settled by 0.43 us, but vx stood 348 mV high at
+   0.95 us. Dropped.
+3. As 2 without the vx string short. No change, which placed the cause
+   in vx pumped up through xg at the power-down release.
+4. xg clamped to ground in power-down, string cut from vdd. Kept.
+5. Rail sinks of W/L 20/1. vx and vxs settled by 0.9 us at every corner.
+   Kept for vxs (vx at 6/1, section 6.11).
+6. 6:1 with 74 um segments. Kept, later 49 um pairs.
+7. The faster sample buffer. Kept.
+8. A 3x boost with two timer units. Kept, but the column line was then
+   still falling when the precharge ended at ss_cold.
+9. Two inverter thresholds on one timer ramp. At ss_cold both fall
+   between Vtn and vdd - |Vtp|. Dropped.
+10. The separate column boost timer. Kept.
+11. A 512 fF reservoir on the second-stage load line in place of 200 fF
+    (schematic, ss_cold). 1.021 us against 1.013 us. Dropped.
+
+The wake row reads 0.964, 0.983 and 0.903 us at tt, ss_cold and ff_hot,
+0.930 us at ss, 1.9 V, -20 C (CI run on b91254f), and 0.903 to 0.930 us
+at the four crossings (section 7). ref_error_pct reads 0.013, 0.022 and
+-0.005% at tt, ss_cold and ff_hot. The tails, the column load and the
+reference are in their bands by 0.904 us. The 0.9 us margin (own row
+wake_margin) is missed at tt and ss_cold. What leaves its band last is the
+second-stage load line: after the precharge the preamp outputs drift
+down through the second stages' trip point near 1.0 us, and the switching
+stages kick the line by 4 to 6% through the load devices' gate
+capacitance (a schematic run at ss_cold reads the load copy 5.5% low at
+1.0 us and back within 0.2% by 1.2 us). A larger reservoir (attempt 11)
+does not help, because the kick reaches the switched lines vbp_main and
+vbp_rep before the line switches. The row stands in signoff/pending.
+Note also that the bench cannot read below about 0.902 us, because the
+2 to 4 ns disturbance after the sample switches open counts.
+
+The core costs 3.2 uW: the power row reads 23.67 uW at tt against
+20.5 uW (CI run on b91254f). The drawn current control grows from 12248
+to 15965 um2.
+
+6.11 Rail settling
+------------------
+
+The own row rail_settling read 15.4 mV at ss_cold (section 6.5), where
+the vx sink sits in triode near 60 mV. The wider sinks of section 6.10
+lower its triode resistance. With both sinks at W/L 20/1 the rail read
+5.1 mV at ss_cold, but the ff_hot window over 20 seeds reached 98.0
+clocks: at ff_hot a 20/1 vx sink leaves fd only 0.22 V above vx, the
+follower's gain falls, and the nominal window moved from 88.2 to 91.9
+clocks (a swap of XSK alone on the extracted netlist). With the vx sink
+at 6/1 and the vxs sink at 20/1 the rail reads 2.9, 5.6 and 3.5 mV at tt,
+ss_cold and ff_hot (CI run on b91254f) and 1.9 to 9.0 mV at the four
+crossings, and every loop keeps 94.7 degrees or more.
+
+6.12 Start-up bench
+-------------------
+
+The start-up bench judged each probe against its own average at the end
+of the run, so a reference that never starts settled at once to its
+leakage and passed. Each final current is now held within 10% of its
+value at the running operating point of the same corner, from an
+operating point with a nodeset on pg, and a probe outside that reads as
+not started (the figure is then the end of the run). The loads are the
+real preamps in auto-zero, the second stages and the column load on a
+column line, and a second copy starts from a 10 us supply ramp (own row
+startup_slow_supply, from the end of the ramp). The planted fault
+kick_swapped gives the two kick devices each other's targets; the
+reference then stays off at every corner and both rows read the end of
+the run (20 and 10 us, scratch run of the startup bench on the patched
+tree). With the real loads the start-up reads 1.25, 2.90 and 1.24 us at
+tt, ss_cold and ff_hot (CI run on b91254f).
+
 7 Crossings of the ranges
 =========================
 
-Each block's shortest benches were run once at ss_cold and at the four
-crossings of the specification's ranges, on the extracted preamp and
-current control, by `make crossings` on the tree of commit 59063ab. The
-crossings are ff_hot_low (ff, 1.7 V, 85 C), ss_cold_high (ss, 1.9 V,
--20 C, passives high), ss_cold_rc_low (ss, 1.7 V, -20 C, passives low) and
-ff_hot_rc_high (ff, 1.9 V, 85 C, passives high). The results are listed in
-the following table, with misses in capitals.
+Each block's shortest benches, the codes and the window over 10 seeds
+were run once at ss_cold and at the four crossings of the specification's
+ranges, on the extracted preamp and current control, by `make crossings`
+on a clean clone of commit b91254f. The crossings are ff_hot_low (ff,
+1.7 V, 85 C), ss_cold_high (ss, 1.9 V, -20 C, passives high),
+ss_cold_rc_low (ss, 1.7 V, -20 C, passives low) and ff_hot_rc_high (ff,
+1.9 V, 85 C, passives high). The target stopped before the window runs
+of the four crossings, because its filter for the window's rows did not
+match their lines (mended in the Makefile); those four were run by the
+same `signoff sim` command on the same tree. The results are listed in
+the following table, with misses and runs that gave no value in
+capitals.
 
-==================  =========  ==========  ============  ==============  ==============
-Row (unit)          ss_cold    ff_hot_low  ss_cold_high  ss_cold_rc_low  ff_hot_rc_high
-==================  =========  ==========  ============  ==============  ==============
-wake (us)           MISS 1.950 0.906       MISS 1.291    0.915           0.909
-tail_settling (%)   0.38       0.01        0.34          0.08            0.12
-gated_share (%)     0.67       1.42        0.45          1.79            0.59
-rail_settling (mV)  MISS 15.7  MISS 12.7   MISS 11.6     MISS 11.4       MISS 17.9
-stability (deg)     85.8       80.5        83.5          86.4            84.8
-tail_headroom (V)   0.189      0.230       0.195         0.188           0.235
-startup (us)        1.96       1.56        1.73          1.67            1.60
-az_from_pd (mV)     1.09       -0.12       -0.39         0.23            0.09
-pd_current (nA)     0.30       0.78        0.32          0.42            0.74
-replica offset (mV) 39.96      40.80       39.80         41.37           39.95
-main offset (mV)    0.47       -0.12       0.32          -0.12           -0.08
-gated_tail (%)      0.97       2.32        0.60          3.06            0.80
-==================  =========  ==========  ============  ==============  ==============
+====================  ===========  ===========  ============  ==============  ===============
+Row (unit)            ss_cold      ff_hot_low   ss_cold_high  ss_cold_rc_low  ff_hot_rc_high
+====================  ===========  ===========  ============  ==============  ===============
+wake (us)             0.983        0.903        0.930         0.924           0.905
+wake_margin (us)      MISS 0.983   MISS 0.903   MISS 0.930    MISS 0.924      MISS 0.905
+tail_settling (%)     0.05         -0.05        0.00          -0.01           -0.10
+gated_share (%)       1.76         0.24         1.34          2.42            1.29
+rail_settling (mV)    5.6          4.2          4.6           1.8             9.0
+stability (deg)       94.7         102.4        96.6          95.3            99.9
+tail_headroom (V)     0.206        0.281        0.215         0.206           0.294
+startup (us)          2.90         1.30         2.18          1.37            1.96
+startup, 10 us ramp   0.36         0.15         0.19          0.16            0.75
+az_from_pd (mV)       1.15         -0.01        0.02          -0.85           0.01
+pd_current (nA)       0.89         1.40         0.92          0.91            1.43
+codes (LSB)           0.44..1.11   0.33..0.77   NO VALUE      -0.41..0.45     1.44, 1.45,
+                                                                              NO VALUE
+window, 10 seeds      73.7..80.9   78.2..86.3   72.7..82.1    76.0..86.5      80.4..86.7
+replica offset (mV)   38.50        39.93        38.56         40.17           39.15
+coupling c            0.841        0.821        0.840         0.807           0.837
+main offset (mV)      -0.41        -0.23        -0.25         -0.25           -0.23
+gated_tail (%)        3.19         3.12         2.36          4.38            2.14
+====================  ===========  ===========  ============  ==============  ===============
 
-No block stops working at a crossing. The wake row misses at ss_cold and
-at ss, 1.9 V, -20 C (section 6.7), and the rail settling row misses at
-every one of these corners (section 6.5). Both stand in signoff/pending.
-The offsets are single runs without mismatch.
+The specification's wake row (1 us) holds at every crossing, but the
+0.9 us margin does not (section 6.10). The offsets are single runs
+without mismatch. Three findings stay open.
 
-The table is from the tree of commit 59063ab, before the track order of
-section 6.7, which brings the wake at ss, 1.9 V, -20 C to 0.91 us. The
-crossings were not run again.
+- The codes deck at ss_cold_high stops at 50.25 ns with "time reversal
+  in Icarus Shim VPI": ngspice cut a time step back past a clock edge
+  that the cosimulated logic had already taken. The same stop hit the
+  cosimulated decks at tt while the current control was reworked, and
+  a resize of its column-boost timer pull-up took it away there
+  (section 6.10), which did not remove its cause.
+- At ff_hot_rc_high the reset flip comes at 4.91 us, 118 clocks into the
+  reset ramp (about 80 at the other corners), so the reset count stands 9
+  clocks from its 127 saturation, and the 224 LSB column's signal flip
+  (cycle 648) comes after the deck's last read at cycle 660 minus the 8
+  clocks of the latch read. The measurement fails there as it must. The
+  two columns read +1.44 and +1.45 LSB, so the shift is common to both
+  conversions. The cause was not traced.
+- At ff_hot_low the tail bench's main channel reads 16.6 uA while on
+  (2.4 uA at tt), because its averaging window now follows the ramp step
+  of section 10.1 by three clocks and holds the main output's passage
+  through the second stage's trip point. gated_share there (0.24%) is
+  taken against that inflated current.
 
 8 Model, logic and flow
 =======================
@@ -686,3 +862,120 @@ the preamp and the current control ran beside it. The figures moved as
 9.1 says: codes +0.24 to +0.85 LSB at ss_cold, full scale +1.46 LSB at
 ss_cold, dark codes -1.25 LSB at ff_hot, TM=10 report minus window +0.29
 clocks at tt; every other row reads within 0.01 of its figure on 6394518.
+
+.ci/run on a clean clone of commit b91254f, with the longer full-scale,
+codes and window-report decks, the window deck near full scale, the
+start-up deck with two loaded copies and make convert on a clean clone
+beside the checks, took 16 min 38 s on this host.
+
+10 Benches that can fail
+========================
+
+10.1 Auto-zero release and skew
+-------------------------------
+
+row_timer ended az and raised skew on one clock edge, and the ramp
+stepped on that edge too, so the faster of the buffers decided how much
+of the 2:1 step auto-zero cancelled. az now ends at cycle 100, skew rises
+at 103 and the ramp steps 64 LSB at 106, with the reset ramp still at
+125, in row_timer, the row sources, the model (which runs the real
+row_timer) and the window, tail and power decks. The logic bench checks
+the new schedule, and fails 5 of its checks with the old row_timer
+(scratch run). The power deck averaged cycles 110 to 124, where the main
+output now crosses the second stage's trip point at cycles 115 to 120
+and draws about 17 uA (23.90 uW at tt); it now averages cycles 125 to
+139.
+
+10.2 Top of the range
+---------------------
+
+The full-scale deck stopped at cycle 1400, short of a flip above about
+1000 LSB. It now converts 2.66 fC (steps of 1002, 1012 and 967 LSB at tt,
+ss_cold and ff_hot, the pixel's gain differing by corner) and runs to
+cycle 1458, with the code read two clocks after the ramp end. The ideal
+code saturates at 1023 as the converter does, and the unclamped step is
+printed. Charges of 2.62 and 2.68 fC were tried (steps short of 1015, and
+ss_cold 4 LSB from saturation). The model's top fit charge moves from 2.3
+to 2.65 fC (500, 513 and 484 mV), and its delay table's top point to 1060
+clocks; at 471 mV the window deck near full scale gives a main delay of
+19.22 clocks against 19.28 interpolated, so no fourth fit run was added.
+
+At ss_cold the column line falls to 0.24 V at full scale, under the
+load's 0.35 V floor, and the row is met (+0.89 LSB). With mismatch the
+full-scale step spreads by 2 to 3% at tt and ff_hot: near 2.3 fC the bench
+pixel's transfer becomes incomplete as the floating diffusion nears the
+photodiode. No row misses for it, so the bench pixel is unchanged.
+
+`make full_scale_seeds` runs the full-scale deck over 20 seeds at
+ss_cold, tt and ff_hot (sweeps/column.toml). Its row misses at ff_hot on
+the tree of commit b91254f: 12 of the 20 ff_hot seeds read more than
++2 LSB. The errors of seeds 1 to 20 are listed in the following table
+(signoff sim of sweeps/column.toml, -j 5, on a clean clone of b91254f).
+
+========  ==========================================================================
+Corner    Code error near 1015 LSB, seeds 1 to 20 (LSB)
+========  ==========================================================================
+ss_cold   -0.13 +1.02 +1.40 +0.45 +0.79 +0.23 +0.91 +1.33 +0.84 +0.90
+          +1.17 +0.88 +0.37 +1.60 +0.09 +1.16 +1.04 +1.26 +0.40 +1.38
+tt        +1.33 +0.83 +1.60 +0.29 +0.60 +0.72 -0.00 +0.78 +0.41 +0.14
+          +1.33 +1.06 +0.62 +1.15 -0.00 +0.22 +1.19 +1.29 +0.57 +0.87
+ff_hot    +2.08 +1.72 +3.53 +1.24 +2.58 +1.93 +2.35 +3.85 +0.80 +1.97
+          +2.29 +0.87 +2.57 +3.92 -0.00 +2.15 +1.19 +2.64 +3.03 +2.67
+========  ==========================================================================
+
+Seeds that read -0.00 have steps above 1023 LSB, where the code and the
+ideal both saturate. The same target on the tree of commit 26e2395, with
+the earlier preamp (pair at L 0.5) and current control, read 3 of 20
+ff_hot seeds outside (+2.06 to +2.37 LSB) and all ss_cold and tt seeds
+inside. At ff_hot the column line stays at 0.48 to 0.53 V, so the load's
+headroom is not the cause; the preamp's flip point moves as its gates
+fall towards 0.6 V at full scale (section 4.2), and the shorter pair of
+section 4.5, with less VSG, moves it further. This stays open: the own
+row full_scale holds only the nominal point (+1.90 LSB at ff_hot).
+
+10.3 Window report after the row
+--------------------------------
+
+The dark TM=10 report was read at 12.44 us, but a conversion that never
+stops writes 127 only at the ramp end, so the register's reset value 0
+passed a replica that never trips. The deck now runs to cycle 1458 and
+reads both reports at 29.21 us. Its third column, which no figure read,
+is left out, which pays for the longer run. In a scratch copy of the
+deck with column 0's replica output held high, the report reads 0 at
+12.44 us and 127 at 29.21 us, so window_report_dark misses as it must.
+
+10.4 Codes read after the latch
+-------------------------------
+
+Each code of the codes, dark-code and gating decks is read 8 clocks
+after that column's own signal main flip, and the codes deck runs to
+cycle 660. At ff, 1.7 V, 85 C the 224 LSB column flips at cycle 622,
+after the old read at 12.44 us (cycle 619.6). A flip that comes later
+than the run now fails the measurement.
+
+10.5 Window near full scale
+---------------------------
+
+window.spice is a shared body (window_body.spice) with two thin decks,
+at 0.44 fC and at 2.31 fC. The own row window_full_scale reads 80.9, 76.8
+and 88.6 clocks at tt, ss_cold and ff_hot at column steps of about 470,
+450 and 430 mV (CI run on b91254f).
+
+10.6 Model bench on a stuck converter
+-------------------------------------
+
+With the planted replica fault, the replica trips about when the main
+crosses, the window shrinks to 16 clocks and the logic never arms the
+main stop, so every code of the density sweep is 1023. The model bench
+stopped there with an error, which voided its window figure as well, and
+the fault run read no change of the model_window row. The bench now
+prints a DNL of -1 for such a sweep, and no INL (which fails that row),
+and its window figures stand (model_window 16.0 clocks at tt, scratch
+run on the patched tree).
+
+10.7 Main command on a clean clone
+----------------------------------
+
+`make convert` stopped on a clean clone for want of the layouts that
+column.toml simulates. It now depends on them, and .ci/run runs it on a
+clean clone of the commit beside the checks (2 min 33 s alone).
