@@ -56,9 +56,13 @@ Bcode_2 code_2 0 V = v(c2_0) + 2*v(c2_1) + 4*v(c2_2) + 8*v(c2_3) + 16*v(c2_4)
 .control
 set num_threads=1
 save col_0 col_1 col_2 cmp_main_0 cmp_main_1 cmp_main_2 code_0 code_1 code_2
-* Runs to cycle 660, 38 clocks past the latest main flip of the largest
-* code seen at any corner or crossing (cycle 622 at ff, 1.7 V, 85 C).
-tran 2n 13.25u
+* Runs to cycle 690. The latest main flip the deck can give and still
+* read: the signal ramp starts at cycle 303, a reset count at its 127
+* saturation, two synchroniser clocks and the largest step, 231 LSB at ff,
+* 1.9 V, 85 C with passives high, put it at cycle 663, and its code is
+* read 8 clocks later. At cycle 660 that crossing's 224 LSB column, with a
+* reset count of 118, flipped too late to be read.
+tran 2n 13.85u
 
 * Column level as each conversion resolves it: the mean over the 32 clocks
 * before the main flip. Reading it at fixed times catches the kick of the

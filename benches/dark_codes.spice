@@ -60,9 +60,11 @@ Bcode_2 code_2 0 V = v(c2_0) + 2*v(c2_1) + 4*v(c2_2) + 8*v(c2_3) + 16*v(c2_4)
 set num_threads=1
 save col_0 col_1 col_2 cmp_main_0 cmp_main_1 cmp_main_2 code_0 code_1 code_2
 + cmp_rep_0 cmp_rep_1 cmp_rep_2
-* Runs to cycle 440, past the main flip of a code near 40 and the latch
-* after it
-tran 2n 8.85u
+* Runs to cycle 480. The latest main flip the deck can give and still
+* read: the signal ramp starts at cycle 303, a reset count at its 127
+* saturation, two synchroniser clocks and a step of about 25 LSB put it
+* near cycle 457, and its code is read 8 clocks later.
+tran 2n 9.65u
 wrdata replica.txt cmp_rep_0 cmp_rep_1 cmp_rep_2
 
 * Column level as each conversion resolves it: the mean over the 32 clocks

@@ -47,7 +47,10 @@ Bcode_1 code_1 0 V = v(c1_0) + 2*v(c1_1) + 4*v(c1_2) + 8*v(c1_3) + 16*v(c1_4)
 .control
 set num_threads=1
 save col_0 col_1 code_0 code_1 cmp_main_0 cmp_main_1
-* Runs to cycle 590, past the main flips and the latches after them
+* Runs to cycle 590. The latest main flip the deck can give and still
+* read: the signal ramp starts at cycle 303, a reset count at its 127
+* saturation, two synchroniser clocks and a step of about 97 LSB put it
+* near cycle 529, and its code is read 8 clocks later.
 tran 2n 11.85u
 
 * Column levels before the transfer (cycle 262) and before the signal ramp

@@ -635,8 +635,7 @@ startup (us)          2.90         1.30         2.18          1.37            1.
 startup, 10 us ramp   0.36         0.15         0.19          0.16            0.75
 az_from_pd (mV)       1.15         -0.01        0.02          -0.85           0.01
 pd_current (nA)       0.89         1.40         0.92          0.91            1.43
-codes (LSB)           0.44..1.11   0.33..0.77   NO VALUE      -0.41..0.45     1.44, 1.45,
-                                                                              NO VALUE
+codes (LSB)           0.44..1.11   0.33..0.77   NO VALUE (a)  -0.41..0.45     0.86..1.45 (b)
 window, 10 seeds      73.7..80.9   78.2..86.3   72.7..82.1    76.0..86.5      80.4..86.7
 replica offset (mV)   38.50        39.93        38.56         40.17           39.15
 coupling c            0.841        0.821        0.840         0.807           0.837
@@ -646,26 +645,56 @@ gated_tail (%)        3.19         3.12         2.36          4.38            2.
 
 The specification's wake row (1 us) holds at every crossing, but the
 0.9 us margin does not (section 6.10). The offsets are single runs
-without mismatch. Three findings stay open.
+without mismatch. The codes cells marked (a) and (b) were run again on
+the later deck of section 7.1, by the same `signoff sim` command.
 
-- The codes deck at ss_cold_high stops at 50.25 ns with "time reversal
-  in Icarus Shim VPI": ngspice cut a time step back past a clock edge
-  that the cosimulated logic had already taken. The same stop hit the
-  cosimulated decks at tt while the current control was reworked, and
-  a resize of its column-boost timer pull-up took it away there
-  (section 6.10), which did not remove its cause.
-- At ff_hot_rc_high the reset flip comes at 4.91 us, 118 clocks into the
-  reset ramp (about 80 at the other corners), so the reset count stands 9
-  clocks from its 127 saturation, and the 224 LSB column's signal flip
-  (cycle 648) comes after the deck's last read at cycle 660 minus the 8
-  clocks of the latch read. The measurement fails there as it must. The
-  two columns read +1.44 and +1.45 LSB, so the shift is common to both
-  conversions. The cause was not traced.
-- At ff_hot_low the tail bench's main channel reads 16.6 uA while on
-  (2.4 uA at tt), because its averaging window now follows the ramp step
-  of section 10.1 by three clocks and holds the main output's passage
-  through the second stage's trip point. gated_share there (0.24%) is
-  taken against that inflated current.
+7.1 Codes at the two high-supply crossings
+------------------------------------------
+
+(a) At ss_cold_high the signoff command gives the codes row no value.
+ngspice's Icarus shim prints "Error: time reversal (5.025e-08 to
+5.0098e-08) in Icarus Shim VPI": the solver stepped back 0.15 ns past the
+first clock edge after reset release, which the cosimulated logic had
+already run, and the shim then waits for the solver to catch up and goes
+on. The run itself completes, and its log reads codes of 95, 159 and 224
+against 93.9, 158.0 and 223.3 LSB from the column levels, errors of
++1.12, +0.96 and +0.74 LSB (within the 2 LSB limit). The same stop hit
+the cosimulated decks at tt while the current control was reworked, and
+a resize of its column-boost timer pull-up took it away there (section
+6.10), which did not remove its cause. It stands in the pending list as
+a tool item, with these figures in its place.
+
+(b) At ff_hot_rc_high the reset conversion flips at 4.91 us, 118 clocks
+into its ramp against about 75 to 87 at the other crossings, so the
+reset count stands 9 clocks from its 127 saturation. The 224 LSB
+column, a 231 LSB step there, then flipped after the deck's last code
+read. The codes, dark-codes and gating decks now run past the latest
+flip that a saturated reset count and their largest step can give,
+plus the 8-clock latch read (codes to cycle 690, dark codes to 480),
+and the codes there read +0.86 to +1.45 LSB.
+
+The late reset flip was traced in a copy of that run with the preamp
+gates saved. The gate precharge lifts the gates from their power-down
+level and, through C_P, lifts the column line with them (to 2.0 V at
+cycle 5). Only the column load pulls the line down, and at ff, 1.9 V,
+85 C with capacitors high it still stands at 1.30 V when the precharge
+lets go at cycle 35. The line then falls to the pixel's 1.0 V by cycle
+47, and the floating main preamp gate on the column side follows it
+down by 280 mV. Auto-zero has to lift that gate back by 350 mV through
+its 1 pF coupling, and it is still rising 0.9 mV a clock when auto-zero
+ends. That keeps the column line 9 mV above its level through C_P, and
+leaves the stored balance 13 mV off at the gates. Both move the reset
+flip about 25 mV (50 clocks) down the ramp. The shift is common to both
+conversions, so the codes hold, but the reset count margin is small at
+that crossing. It is the mechanism of section 6.7 in a milder form.
+The column-line boosts tried there were dropped, and nothing new was
+tried for it.
+
+The tail bench's main channel reads 16.6 uA while on at ff_hot_low
+(2.4 uA at tt), because its averaging window now follows the ramp step
+of section 10.1 by three clocks and holds the main output's passage
+through the second stage's trip point. gated_share there (0.24%) is
+taken against that inflated current.
 
 8 Model, logic and flow
 =======================

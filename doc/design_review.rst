@@ -351,8 +351,9 @@ cases found and their fixes are listed in the following table.
        1.7 V, 85 C flips 3 clocks before that.
      - medium
      - Each code is read 8 clocks after its own signal main flip, in a
-       run long enough for the latest flip at any corner or crossing;
-       the same in the dark-code and gating decks.
+       run long enough for the latest flip that a reset count at its 127
+       saturation and the deck's largest step can give; the same in the
+       dark-code and gating decks (design notes 7.1).
      - codes, dark_codes and gating rows; codes at the crossings
    * - 31
      - row_timer ended az and raised skew on one edge, and the ramp
