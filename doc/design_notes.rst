@@ -674,7 +674,8 @@ plus the 8-clock latch read (codes to cycle 690, dark codes to 480),
 and the codes there read +0.86 to +1.45 LSB.
 
 The late reset flip was traced in a copy of that run with the preamp
-gates saved. The gate precharge lifts the gates from their power-down
+gates saved (the copy's solver steps differ, and it read its reset flip
+at 4.86 us, 116 clocks). The gate precharge lifts the gates from their power-down
 level and, through C_P, lifts the column line with them (to 2.0 V at
 cycle 5). Only the column load pulls the line down, and at ff, 1.9 V,
 85 C with capacitors high it still stands at 1.30 V when the precharge
