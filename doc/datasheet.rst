@@ -288,10 +288,11 @@ full rules and LVS. The layouts are shown below.
   reset count. The column line is still falling from the gate precharge
   when the precharge ends, and auto-zero has not finished lifting the
   gates back (design notes 7.1). The codes there read +0.86 to +1.45
-  LSB.
+  LSB (signoff sim of the codes deck on commit 56c09fd).
 - At ss, 1.9 V, -20 C the signoff command gives the codes row no value,
   because the simulator's logic shim reports a 0.15 ns time reversal at
-  the first clock edge. The run completes and reads +0.74 to +1.12 LSB.
+  the first clock edge. The run completes and its log reads +0.74 to
+  +1.12 LSB (signoff sim of the codes deck on commit 56c09fd).
 - The LSB-counter toggle cut at mid-scale is 74.9 to 75.7%, short of the
   80% stretch goal. The reset conversion, which is never gated, gives 132
   of the 294 toggles of a gated row.

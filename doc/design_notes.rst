@@ -646,7 +646,8 @@ gated_tail (%)        3.19         3.12         2.36          4.38            2.
 The specification's wake row (1 us) holds at every crossing, but the
 0.9 us margin does not (section 6.10). The offsets are single runs
 without mismatch. The codes cells marked (a) and (b) were run again on
-the later deck of section 7.1, by the same `signoff sim` command.
+the later deck of section 7.1, by the same `signoff sim` command on the
+benches and circuits of commit 56c09fd.
 
 7.1 Codes at the two high-supply crossings
 ------------------------------------------
