@@ -11,7 +11,10 @@
 * ---------------------------------------------------------------------------
 Xbpd   pd        vss vss vddd vddd pd_b        sky130_fd_sc_hd__buf_2
 Xbsmp  sample    vss vss vddd vddd sample_b    sky130_fd_sc_hd__buf_2
-Xbpre  precharge vss vss vddd vddd precharge_b sky130_fd_sc_hd__buf_2
+Xbpre  pd        precharge vss vss vddd vddd precharge_b sky130_fd_sc_hd__and2b_2
+* The gate precharge is a row control, so it also pulses in the rows where
+* a low-resolution follower sits in power-down. Its own pd masks it, because
+* the precharge followers draw about 6 uA from a column in power-down.
 Xbaz   az        vss vss vddd vddd az_b        sky130_fd_sc_hd__buf_2
 Xbskew skew      vss vss vddd vddd skew_b      sky130_fd_sc_hd__buf_2
 Xbgm   gate_main vss vss vddd vddd gate_main_b sky130_fd_sc_hd__buf_2

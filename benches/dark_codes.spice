@@ -23,13 +23,13 @@ dark_codes: double-sampled codes of dark pixels, replica held at its threshold
 * Three columns in gated mode
 * ---------------------------------------------------------------------------
 Xpixel_0 vdd 0 col_0 pixel_reset pixel_tx pixel_select pixel charge={charge_0} t_expose=0.6u
-Xcolumn_0 vdd 0 vddd col_0 ramp pd sample precharge az skew gate_main_0 gate_rep_0
+Xcolumn_0 vdd 0 vddd col_0 ramp pd_0 sample precharge az skew gate_main_0 gate_rep_0
 + cmp_main_0 cmp_rep_0 column
 Xpixel_1 vdd 0 col_1 pixel_reset pixel_tx pixel_select pixel charge={charge_1} t_expose=0.6u
-Xcolumn_1 vdd 0 vddd col_1 ramp pd sample precharge az skew gate_main_1 gate_rep_1
+Xcolumn_1 vdd 0 vddd col_1 ramp pd_1 sample precharge az skew gate_main_1 gate_rep_1
 + cmp_main_1 cmp_rep_1 column
 Xpixel_2 vdd 0 col_2 pixel_reset pixel_tx pixel_select pixel charge={charge_2} t_expose=0.6u
-Xcolumn_2 vdd 0 vddd col_2 ramp pd sample precharge az skew gate_main_2 gate_rep_2
+Xcolumn_2 vdd 0 vddd col_2 ramp pd_2 sample precharge az skew gate_main_2 gate_rep_2
 + cmp_main_2 cmp_rep_2 column
 
 Vtm1_0 tm1_0 0 0

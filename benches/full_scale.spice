@@ -20,7 +20,7 @@ full_scale: double-sampled code near 1015 LSB, gated mode
 * Column 0 at full scale
 * ---------------------------------------------------------------------------
 Xpixel_0 vdd 0 col_0 pixel_reset pixel_tx pixel_select pixel charge={charge} t_expose=0.6u
-Xcolumn_0 vdd 0 vddd col_0 ramp pd sample precharge az skew gate_main_0 gate_rep_0
+Xcolumn_0 vdd 0 vddd col_0 ramp pd_0 sample precharge az skew gate_main_0 gate_rep_0
 + cmp_main_0 cmp_rep_0 column
 
 Vtm1_0 tm1_0 0 0

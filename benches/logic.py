@@ -15,12 +15,16 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL_DIR = ROOT / "rtl"
 RTL = ["row_timer.sv", "column_ctrl.sv"]
 
-# Top module, its own sources and the figures that it prints
+# Top module, its own sources and the figures that it prints. The logic
+# bench counts its low-resolution cases apart as well, and names each of
+# their checks with the prefix 'lr '.
 BENCHES = [
-    ("logic_bench",    ("model/column_model.sv", "tb/logic_bench.sv"), ("failures", "checks")),
+    ("logic_bench",    ("model/column_model.sv", "tb/logic_bench.sv"),
+     ("failures", "checks", "lr_failures", "lr_checks")),
     ("logic_reset_tb", ("model/column_model.sv", "tb/logic_reset_tb.sv"), ("reset_unknowns",)),
 ]
 FIGURES = ("failures", "checks", "reset_unknowns")
+LR_FIGURES = ("lr_failures", "lr_checks")
 
 
 class BenchError(Exception):
@@ -93,14 +97,25 @@ def run(folder, rtl=RTL_DIR):
         reports += [line for line in text.splitlines()
                     if line.startswith(("FAIL ", "UNKNOWN "))]
 
-    # A count that disagrees with the lines behind it means the bench is broken
+    counts_agree(figures, reports)
+    return figures, reports
+
+
+def counts_agree(figures, reports):
+    """Raise BenchError unless each count matches the report lines behind it."""
     failed = sum(line.startswith("FAIL ") for line in reports)
+    failed_lr = sum(line.startswith("FAIL lr ") for line in reports)
     unknown = sum(line.startswith("UNKNOWN ") for line in reports)
     if failed != figures["failures"] or unknown != figures["reset_unknowns"]:
         raise BenchError(f"{failed} FAIL and {unknown} UNKNOWN lines do not match "
                          f"failures = {figures['failures']} and "
                          f"reset_unknowns = {figures['reset_unknowns']}")
-    return figures, reports
+    if failed_lr != figures["lr_failures"]:
+        raise BenchError(f"{failed_lr} 'FAIL lr' lines do not match "
+                         f"lr_failures = {figures['lr_failures']}")
+    if not figures["lr_checks"] <= figures["checks"]:
+        raise BenchError(f"lr_checks = {figures['lr_checks']} exceeds "
+                         f"checks = {figures['checks']}")
 
 
 def main():
@@ -113,7 +128,7 @@ def main():
 
     for line in reports:
         print(line)
-    for name in FIGURES:
+    for name in FIGURES + LR_FIGURES:
         print(f"{name} = {figures[name]}")
 
 

@@ -247,6 +247,13 @@ def toggle_cut_pct(gated, ungated):
     return 100.0 * (1.0 - gated / ungated)
 
 
+def toggle_share_pct(low, full):
+    """Toggles of a low-resolution pair as a share of the pair in full mode."""
+    if low < 0 or full <= 0:
+        raise ValueError("toggle counts must be positive")
+    return 100.0 * low / full
+
+
 def run_model(plusargs, work, build):
     run = subprocess.run(["vvp", "-n", str(build)] + plusargs, cwd=work,
                          capture_output=True, text=True)
@@ -366,11 +373,16 @@ def main():
         raise ValueError(f"expected {NOISE_ROWS} codes from the noise rows, found {len(codes)}")
     print(f"code_noise_lsb = {np.std(codes):.3f}")
 
-    # LSB-counter toggles at mid-scale, gated against ungated
+    # LSB-counter toggles at mid-scale, gated against ungated, and of a
+    # lead and its follower over a converting and a skipped low-resolution
+    # row against the pair over two full-mode rows
     log = run_model(parameters + ["+noise_v=0", "+mode=toggles",
                                   f"+drop_v={MID_SCALE_V:.6e}"], work, build)
     cut = toggle_cut_pct(one_figure(log, "toggles_gated"), one_figure(log, "toggles_ungated"))
     print(f"toggle_cut_pct = {cut:.2f}")
+    share = toggle_share_pct(one_figure(log, "toggles_lr_pair"),
+                             one_figure(log, "toggles_full_pair"))
+    print(f"lr_toggle_share_pct = {share:.2f}")
 
 
 if __name__ == "__main__":

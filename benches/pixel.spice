@@ -2,12 +2,13 @@
 * pixel.spice   4T pixel and column line bench model
 * ---------------------------------------------------------------------------
 * charge is the photo charge in coulombs, collected from t_expose for
-* d_expose. The photodiode must be emptied before the exposure by a tx
+* d_expose, and again every period (a deck of several rows sets the row
+* time). The photodiode must be emptied before the exposure by a tx
 * pulse while rst is high, because the operating point leaves its level
 * undefined. Decks must set .option gmin=1e-15 or lower, because the
 * default gmin across every junction on fd droops it by about 0.8 mV/us.
 .subckt pixel vdd vss col rst tx sel
-+ charge=0 t_expose=0.5u d_expose=0.5u rows=320
++ charge=0 t_expose=0.5u d_expose=0.5u period=1 rows=320
 
 * ---------------------------------------------------------------------------
 * Pinned photodiode stand-in
@@ -18,7 +19,7 @@
 * Charge form, because a voltage-dependent C is not charge conserving.
 Cpd     photo vss   Q={20f*(v(photo) - max(v(photo) - 0.5, 0)
 + - 0.01*ln(1 + exp(-abs(v(photo) - 0.5)/0.01))) + 1f*v(photo)}
-Iphoto  photo vss   pulse(0 {charge/d_expose} {t_expose} 1n 1n {d_expose-1n} 1)
+Iphoto  photo vss   pulse(0 {charge/d_expose} {t_expose} 1n 1n {d_expose-1n} {period})
 * bleeder to keep the operating point off the well
 Rempty  photo vdd   1e14
 

@@ -42,13 +42,18 @@ Vstart start 0 {vddd}
 * Auto-zero level ramp_base; 64 LSB above it from cycle 106, three clocks
 * after skew rises; reset ramp over cycles 125 to 253; back to the top at
 * 253; signal ramp from cycle 303 for 1152 clocks; back to ramp_base at 1455.
+* The row repeats every 1463 clocks from cycle 0, so that a deck of several
+* rows sees the same ramp in each. In a row that row_timer skips the ramp
+* still runs, as it would for the other columns of a shared ramp buffer.
 * The source impedance is that of a ramp buffer shared by many columns.
 .param ramp_base = 1.0
 .param ramp_top  = {ramp_base + 0.032}
 .param t_edge    = 50.25n
 .param t_clock   = 20n
+.param t_row     = {1463*t_clock}
 Vramp  ramp_source 0 pwl(
 + 0                             {ramp_base}
++ {t_edge}                      {ramp_base}
 + {t_edge + 106*t_clock}        {ramp_base}
 + {t_edge + 106*t_clock + 40n}  {ramp_top}
 + {t_edge + 125*t_clock}        {ramp_top}
@@ -56,40 +61,57 @@ Vramp  ramp_source 0 pwl(
 + {t_edge + 253*t_clock + 100n} {ramp_top}
 + {t_edge + 303*t_clock}        {ramp_top}
 + {t_edge + 1455*t_clock}       {ramp_top - 0.576}
-+ {t_edge + 1455*t_clock + 100n} {ramp_base} )
++ {t_edge + 1455*t_clock + 100n} {ramp_base}
++ {t_edge + t_row}              {ramp_base} ) r={t_edge}
 Rramp  ramp_source ramp 2k
 Cramp  ramp  0 200f
 
 * ---------------------------------------------------------------------------
 * Conversion logic, row timer and three column controls in Icarus
 * ---------------------------------------------------------------------------
-* Inputs per column k: tm1_k tm0_k cmp_main_k cmp_rep_k. Outputs: the row
-* timer's pd sample precharge az skew tx, then per column gate_main gate_rep code[9:0].
-aadc [rst_n start
-+     tm1_0 tm0_0 cmp_main_0 cmp_rep_0
-+     tm1_1 tm0_1 cmp_main_1 cmp_rep_1
-+     tm1_2 tm0_2 cmp_main_2 cmp_rep_2]
-+    [d_rst_n d_start
-+     d_tm1_0 d_tm0_0 d_cmp_main_0 d_cmp_rep_0
-+     d_tm1_1 d_tm0_1 d_cmp_main_1 d_cmp_rep_1
-+     d_tm1_2 d_tm0_2 d_cmp_main_2 d_cmp_rep_2] to_logic
+* Inputs: lr, then per column k tm1_k tm0_k lead_k cmp_main_k cmp_rep_k.
+* Outputs: the row timer's sample precharge az skew tx, then per column pd
+* gate_main gate_rep code[9:0]. Columns 0 and 1 form a low-resolution pair,
+* and column 2 follows column 1 when strapped as a follower. A deck that
+* sets neither lr nor the straps runs full mode with every column a lead.
+* lr steps from lr_level to lr_after at lr_time.
+.param lr_level = 0
+.param lr_after = {lr_level}
+.param lr_time  = 1
+Vlr    lr 0 pwl(0 {lr_level} {lr_time} {lr_level} {lr_time + 1n} {lr_after})
+.param strap_0 = {vddd}
+.param strap_1 = {vddd}
+.param strap_2 = {vddd}
+Vlead_0 lead_0 0 {strap_0}
+Vlead_1 lead_1 0 {strap_1}
+Vlead_2 lead_2 0 {strap_2}
+
+aadc [rst_n start lr
++     tm1_0 tm0_0 lead_0 cmp_main_0 cmp_rep_0
++     tm1_1 tm0_1 lead_1 cmp_main_1 cmp_rep_1
++     tm1_2 tm0_2 lead_2 cmp_main_2 cmp_rep_2]
++    [d_rst_n d_start d_lr
++     d_tm1_0 d_tm0_0 d_lead_0 d_cmp_main_0 d_cmp_rep_0
++     d_tm1_1 d_tm0_1 d_lead_1 d_cmp_main_1 d_cmp_rep_1
++     d_tm1_2 d_tm0_2 d_lead_2 d_cmp_main_2 d_cmp_rep_2] to_logic
 .model to_logic adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
 
-alogic [d_clk d_rst_n d_start
-+     d_tm1_0 d_tm0_0 d_cmp_main_0 d_cmp_rep_0
-+     d_tm1_1 d_tm0_1 d_cmp_main_1 d_cmp_rep_1
-+     d_tm1_2 d_tm0_2 d_cmp_main_2 d_cmp_rep_2]
-+    [d_pd d_sample d_pre d_az d_skew d_tx
-+     d_gm_0 d_gr_0 d_c0_9 d_c0_8 d_c0_7 d_c0_6 d_c0_5 d_c0_4 d_c0_3 d_c0_2 d_c0_1 d_c0_0
-+     d_gm_1 d_gr_1 d_c1_9 d_c1_8 d_c1_7 d_c1_6 d_c1_5 d_c1_4 d_c1_3 d_c1_2 d_c1_1 d_c1_0
-+     d_gm_2 d_gr_2 d_c2_9 d_c2_8 d_c2_7 d_c2_6 d_c2_5 d_c2_4 d_c2_3 d_c2_2 d_c2_1 d_c2_0]
+alogic [d_clk d_rst_n d_start d_lr
++     d_tm1_0 d_tm0_0 d_lead_0 d_cmp_main_0 d_cmp_rep_0
++     d_tm1_1 d_tm0_1 d_lead_1 d_cmp_main_1 d_cmp_rep_1
++     d_tm1_2 d_tm0_2 d_lead_2 d_cmp_main_2 d_cmp_rep_2]
++    [d_sample d_pre d_az d_skew d_tx
++     d_pd_0 d_gm_0 d_gr_0 d_c0_9 d_c0_8 d_c0_7 d_c0_6 d_c0_5 d_c0_4 d_c0_3 d_c0_2 d_c0_1 d_c0_0
++     d_pd_1 d_gm_1 d_gr_1 d_c1_9 d_c1_8 d_c1_7 d_c1_6 d_c1_5 d_c1_4 d_c1_3 d_c1_2 d_c1_1 d_c1_0
++     d_pd_2 d_gm_2 d_gr_2 d_c2_9 d_c2_8 d_c2_7 d_c2_6 d_c2_5 d_c2_4 d_c2_3 d_c2_2 d_c2_1 d_c2_0]
 +    column_logic
 .model column_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/column_cosim.vvp"]
 
 * Switch controls and gates leave the logic as vddd levels with real edges
-adac [d_pd d_sample d_pre d_az d_skew d_tx d_gm_0 d_gr_0 d_gm_1 d_gr_1 d_gm_2 d_gr_2]
-+    [pd sample precharge az skew tx_logic gate_main_0 gate_rep_0 gate_main_1 gate_rep_1
-+     gate_main_2 gate_rep_2] from_logic
+adac [d_sample d_pre d_az d_skew d_tx d_pd_0 d_gm_0 d_gr_0 d_pd_1 d_gm_1 d_gr_1
++     d_pd_2 d_gm_2 d_gr_2]
++    [sample precharge az skew tx_logic pd_0 gate_main_0 gate_rep_0 pd_1 gate_main_1
++     gate_rep_1 pd_2 gate_main_2 gate_rep_2] from_logic
 .model from_logic dac_bridge out_low=0 out_high={vddd} t_rise=200p t_fall=200p
 
 * Codes, read at the end of a run
@@ -105,14 +127,22 @@ acode [d_c0_9 d_c0_8 d_c0_7 d_c0_6 d_c0_5 d_c0_4 d_c0_3 d_c0_2 d_c0_1 d_c0_0
 * Pixel row controls
 * ---------------------------------------------------------------------------
 * The reset gate is boosted to 3.0 V so the floating diffusion resets to the
-* full vdd. It is released at cycle 40, before auto-zero samples the column.
-Vrstg  pixel_reset 0 pwl(0 3.0 {t_edge + 40*t_clock} 3.0 {t_edge + 40*t_clock + 2n} 0)
+* full vdd. It is high from each row's first clock and released at cycle 40,
+* before auto-zero samples the column.
+Vrstg  pixel_reset 0 pwl(0 3.0 {t_edge} 3.0 {t_edge + 40*t_clock} 3.0
++ {t_edge + 40*t_clock + 2n} 0 {t_edge + t_row - 2n} 0 {t_edge + t_row} 3.0) r={t_edge}
 Vsel   pixel_select 0 {vdd}
 
 * The photodiodes are emptied by a transfer pulse over cycles 5 to 20, while
 * the reset gate is still high, because the operating point leaves them at
-* an undefined level. Photo charge is collected from 0.6 us.
+* an undefined level. Photo charge is collected from 0.6 us. A deck whose
+* row timer skips a row empties them again at empty_again with a pulse as
+* long as the row's transfer, so that the skipped row's charge is not
+* added to the next converted row.
+.param empty_again = 1
 Vempty tx_empty 0 pwl(0 0 {t_edge + 5*t_clock} 0 {t_edge + 5*t_clock + 1n} {vddd}
-+ {t_edge + 20*t_clock} {vddd} {t_edge + 20*t_clock + 1n} 0)
++ {t_edge + 20*t_clock} {vddd} {t_edge + 20*t_clock + 1n} 0
++ {empty_again} 0 {empty_again + 1n} {vddd} {empty_again + 25*t_clock} {vddd}
++ {empty_again + 25*t_clock + 1n} 0)
 Btx    tx_drive 0 V = max(v(tx_logic), v(tx_empty))
 Rtx    tx_drive pixel_tx 1k

@@ -19,10 +19,10 @@ window_report: TM=10 window report of a dark column and of one at 160 LSB
 * Two columns in gated mode
 * ---------------------------------------------------------------------------
 Xpixel_0 vdd 0 col_0 pixel_reset pixel_tx pixel_select pixel charge={charge_0} t_expose=0.6u
-Xcolumn_0 vdd 0 vddd col_0 ramp pd sample precharge az skew gate_main_0 gate_rep_0
+Xcolumn_0 vdd 0 vddd col_0 ramp pd_0 sample precharge az skew gate_main_0 gate_rep_0
 + cmp_main_0 cmp_rep_0 column
 Xpixel_1 vdd 0 col_1 pixel_reset pixel_tx pixel_select pixel charge={charge_1} t_expose=0.6u
-Xcolumn_1 vdd 0 vddd col_1 ramp pd sample precharge az skew gate_main_1 gate_rep_1
+Xcolumn_1 vdd 0 vddd col_1 ramp pd_1 sample precharge az skew gate_main_1 gate_rep_1
 + cmp_main_1 cmp_rep_1 column
 
 Vtm1_0 tm1_0 0 {vddd}

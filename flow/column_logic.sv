@@ -8,6 +8,9 @@ module column_logic (
     input  logic       rst_n,
     input  logic       start,
     input  logic [1:0] tm,
+    input  logic       lr,
+    input  logic       lead,
+    input  logic [9:0] code_in,
     input  logic       cmp_main,
     input  logic       cmp_rep,
     output logic       pd,
@@ -22,18 +25,19 @@ module column_logic (
 );
 
     logic [1:0] conv;
+    logic       lr_row, pd_row;
     logic       lap;
     logic [2:0] msb_phase;
     logic [6:0] lsb_phase;
 
     row_timer timer (
-        .clk, .rst_n, .start, .pd, .sample, .precharge, .az, .skew, .tx, .conv, .lap,
-        .msb_phase, .lsb_phase
+        .clk, .rst_n, .start, .lr, .lr_row, .pd(pd_row), .sample, .precharge, .az, .skew,
+        .tx, .conv, .lap, .msb_phase, .lsb_phase
     );
 
     column_ctrl control (
-        .clk, .rst_n, .tm, .lap, .msb_phase, .lsb_phase, .conv, .cmp_main,
-        .cmp_rep, .gate_main, .gate_rep, .code
+        .clk, .rst_n, .tm, .lr(lr_row), .lead, .lap, .msb_phase, .lsb_phase, .conv,
+        .pd_row, .cmp_main, .cmp_rep, .code_in, .pd, .gate_main, .gate_rep, .code
     );
 
 endmodule

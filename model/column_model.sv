@@ -8,6 +8,9 @@ module column_model (
     input  logic       rst_n,
     input  logic       start,
     input  logic [1:0] tm,
+    input  logic       lr,
+    input  logic       lead,
+    input  logic [9:0] code_in,
     output logic       pd,
     output logic       gate_main,
     output logic       gate_rep,
@@ -47,20 +50,21 @@ module column_model (
     real dip_start_clocks   = 0.0;
     real dip_clocks         = 0.0;
 
-    // Row timing and control, the real logic
-    logic       sample, precharge, az, skew, tx, lap;
+    // Row timing and control, the real logic. pd is the column's own
+    // power-down, which also covers a low-resolution follower's rows.
+    logic       lr_row, pd_row, sample, precharge, az, skew, tx, lap;
     logic [1:0] conv;
     logic [2:0] msb_phase;
     logic [6:0] lsb_phase;
 
     row_timer timer (
-        .clk, .rst_n, .start, .pd, .sample, .precharge, .az, .skew, .tx, .conv, .lap,
-        .msb_phase, .lsb_phase
+        .clk, .rst_n, .start, .lr, .lr_row, .pd(pd_row), .sample, .precharge, .az, .skew,
+        .tx, .conv, .lap, .msb_phase, .lsb_phase
     );
 
     column_ctrl control (
-        .clk, .rst_n, .tm, .lap, .msb_phase, .lsb_phase, .conv, .cmp_main, .cmp_rep,
-        .gate_main, .gate_rep, .code
+        .clk, .rst_n, .tm, .lr(lr_row), .lead, .pd_row, .code_in, .lap, .msb_phase,
+        .lsb_phase, .conv, .cmp_main, .cmp_rep, .pd, .gate_main, .gate_rep, .code
     );
 
     initial begin
@@ -160,14 +164,23 @@ module column_model (
             cmp_rep  = rep_high_at_top(col_reset_v - col_signal_v);
         end
 
-    always @(posedge skew) begin
-        cmp_main = main_high_at_top(0.0);
-        cmp_rep  = rep_high_at_top(0.0);
+    always @(posedge skew)
+        if (!pd) begin
+            cmp_main = main_high_at_top(0.0);
+            cmp_rep  = rep_high_at_top(0.0);
+        end
+
+    // Power-down parks both second stages on vxs, where the outputs read
+    // high. A follower stays there through the row's ramps, and a skipped
+    // row has none, so neither column decides.
+    always @(posedge pd) begin
+        cmp_main = 1'b1;
+        cmp_rep  = 1'b1;
     end
 
     // Ramp start: both crossings follow from the line and the offsets.
     always @(conv) begin
-        if (conv != 2'b00) begin
+        if (conv != 2'b00 && !pd) begin
             conversion   = conversion + 1;
             ramp_ns      = $realtime;
             drop_v       = (conv == ConvSignal) ? col_reset_v - col_signal_v : 0.0;
@@ -185,10 +198,12 @@ module column_model (
                 replica_decides(conversion);
                 main_decides(conversion);
             join_none
-        end else begin
+        end else if (conv == 2'b00) begin
             #(return_clocks * clock_ns);
-            cmp_main = main_high_at_top(drop_v);
-            cmp_rep  = rep_high_at_top(drop_v);
+            if (!pd) begin
+                cmp_main = main_high_at_top(drop_v);
+                cmp_rep  = rep_high_at_top(drop_v);
+            end
         end
     end
 

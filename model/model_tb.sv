@@ -11,10 +11,28 @@ module model_tb;
     logic       rst_n = 1'b0;
     logic       start = 1'b0;
     logic [1:0] tm = 2'b00;
+    logic       lr = 1'b0;
     logic       pd, gate_main, gate_rep, cmp_main, cmp_rep;
     logic [9:0] code;
 
-    column_model dut (.clk, .rst_n, .start, .tm, .pd, .gate_main, .gate_rep, .cmp_main, .cmp_rep, .code);
+    logic       follower_clk;
+    logic       pair_clocked = 1'b0;
+    logic       follower_pd, follower_gate_main, follower_gate_rep;
+    logic       follower_cmp_main, follower_cmp_rep;
+    logic [9:0] follower_code;
+
+    column_model dut (.clk, .rst_n, .start, .tm, .lr, .lead(1'b1), .code_in(follower_code), .pd,
+                      .gate_main, .gate_rep, .cmp_main, .cmp_rep, .code);
+
+    // Low-resolution neighbour of dut, strapped as its follower. It is
+    // clocked in the toggles mode only, so that the other modes simulate
+    // one column.
+    assign follower_clk = clk && pair_clocked;
+
+    column_model follower (.clk(follower_clk), .rst_n, .start, .tm, .lr, .lead(1'b0), .code_in(code),
+                           .pd(follower_pd), .gate_main(follower_gate_main),
+                           .gate_rep(follower_gate_rep), .cmp_main(follower_cmp_main),
+                           .cmp_rep(follower_cmp_rep), .code(follower_code));
 
     always #10 clk = ~clk;
 
@@ -22,22 +40,37 @@ module model_tb;
     // the toggles mode only: this loop at every edge took 60% of a density
     // run's time.
     logic [6:0] lsb_last = '0;
-    logic [6:0] lsb_changed;
+    logic [6:0] follower_lsb_last = '0;
     integer     toggles = 0;
+    integer     follower_toggles = 0;
     logic       count_toggles = 1'b0;
 
-    always @(negedge clk) if (count_toggles) begin
-        lsb_changed = dut.control.lsb_count ^ lsb_last;
+    function automatic integer changes(input logic [6:0] now, input logic [6:0] last);
+        changes = 0;
         for (int bit_index = 0; bit_index < 7; bit_index++)
-            toggles = toggles + lsb_changed[bit_index];
-        lsb_last = dut.control.lsb_count;
+            changes = changes + (now[bit_index] ^ last[bit_index]);
+    endfunction
+
+    always @(negedge clk) if (count_toggles) begin
+        toggles           = toggles + changes(dut.control.lsb_count, lsb_last);
+        follower_toggles  = follower_toggles + changes(follower.control.lsb_count, follower_lsb_last);
+        lsb_last          = dut.control.lsb_count;
+        follower_lsb_last = follower.control.lsb_count;
     end
 
     // One row with the line falling by drop_v at the transfer
     task automatic row(input real drop_v);
-        dut.col_signal_v = dut.col_reset_v - drop_v;
+        dut.col_signal_v      = dut.col_reset_v - drop_v;
+        follower.col_signal_v = follower.col_reset_v - drop_v;
         @(posedge clk);
         while (dut.timer.cycle != 11'(RowLength - 1)) @(posedge clk);
+    endtask
+
+    // row returns at the first edge of the next row, which has already
+    // taken lr, so a request made here takes effect a row later.
+    task automatic request_lr(input logic value);
+        @(negedge clk);
+        lr = value;
     endtask
 
     string  mode;
@@ -46,15 +79,19 @@ module model_tb;
     integer per_code;
     real    lsb_v, drop_v, first_v, last_v, window_clocks;
     integer samples, index, gated, ungated, part, parts;
+    integer full_pair, low_pair;
 
     initial begin
         if (!$value$plusargs("mode=%s", mode)) $fatal(1, "no +mode");
+        pair_clocked = mode == "toggles";
         lsb_v = 0.5e-3;
         if ($value$plusargs("lsb_v=%f", lsb_v)) ;
 
-        repeat (3) @(posedge clk);
+        // Reset and start change between edges, so that both columns take
+        // them at one edge, whichever of them the simulator runs first
+        repeat (3) @(negedge clk);
         rst_n = 1'b1;
-        @(posedge clk);
+        @(negedge clk);
         start = 1'b1;
 
         // first row settles the logic after reset
@@ -111,8 +148,29 @@ module model_tb;
             toggles = 0;
             row(drop_v);
             ungated = toggles;
+
+            // The pair over two full-mode rows, then over a converting and
+            // a skipped low-resolution row, gated
+            tm = 2'b00;
+            row(drop_v);
+            toggles          = 0;
+            follower_toggles = 0;
+            row(drop_v);
+            request_lr(1'b1);
+            row(drop_v);
+            full_pair        = toggles + follower_toggles;
+            toggles          = 0;
+            follower_toggles = 0;
+            row(drop_v);
+            if (follower_code !== code)
+                $fatal(1, "the follower gave %0d, its lead %0d", follower_code, code);
+            row(drop_v);
+            low_pair = toggles + follower_toggles;
+
             $display("toggles_gated = %0d", gated);
             $display("toggles_ungated = %0d", ungated);
+            $display("toggles_full_pair = %0d", full_pair);
+            $display("toggles_lr_pair = %0d", low_pair);
         end else begin
             $fatal(1, "unknown +mode=%s", mode);
         end

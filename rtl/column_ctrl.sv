@@ -7,12 +7,17 @@ module column_ctrl (
     input  logic       clk,
     input  logic       rst_n,
     input  logic [1:0] tm,
+    input  logic       lr,
+    input  logic       lead,
+    input  logic       pd_row,
+    input  logic [9:0] code_in,
     input  logic       lap,
     input  logic [2:0] msb_phase,
     input  logic [6:0] lsb_phase,
     input  logic [1:0] conv,
     input  logic       cmp_main,
     input  logic       cmp_rep,
+    output logic       pd,
     output logic       gate_main,
     output logic       gate_rep,
     output logic [9:0] code
@@ -25,6 +30,19 @@ module column_ctrl (
     // No healthy replica gives this window, so a tester reads it as a
     // replica that was already tripped at the first signal clock.
     localparam logic [6:0] WindowTripped = 7'd0;
+
+    // Low-resolution follower. lr comes registered at row start from the
+    // row timer, and lead is a strap, so pd changes only where pd_row or
+    // the mode does. A follower sees no ramp, so its counters hold, and it
+    // passes on its lead's code.
+    logic       follower;
+    logic [1:0] conv_own;
+    logic [9:0] code_held;
+
+    assign follower = lr && !lead;
+    assign pd       = pd_row || follower;
+    assign conv_own = follower ? 2'b00 : conv;
+    assign code     = follower ? code_in : code_held;
 
     // Comparator synchronisers
     logic [1:0] main_sync;
@@ -76,10 +94,10 @@ module column_ctrl (
     logic [10:0] window_full;
     logic [6:0]  window;
 
-    assign in_reset   = conv == ConvReset;
-    assign in_signal  = conv == ConvSignal;
-    assign ramp_first = conv != 2'b00 && conv_last == 2'b00;
-    assign ramp_end   = conv == 2'b00 && conv_last != 2'b00;
+    assign in_reset   = conv_own == ConvReset;
+    assign in_signal  = conv_own == ConvSignal;
+    assign ramp_first = conv_own != 2'b00 && conv_last == 2'b00;
+    assign ramp_end   = conv_own == 2'b00 && conv_last != 2'b00;
     assign ungated    = in_reset || mode[0];
     assign phase_next = {lap, msb_phase, lsb_phase} + 11'd1;
 
@@ -118,9 +136,9 @@ module column_ctrl (
             rep_position   <= '0;
             gate_main      <= 1'b0;
             gate_rep       <= 1'b0;
-            code           <= '0;
+            code_held      <= '0;
         end else begin
-            conv_last <= conv;
+            conv_last <= conv_own;
 
             // Ramp start
             if (ramp_first) begin
@@ -179,7 +197,7 @@ module column_ctrl (
                 if (in_reset) begin
                     reset_count <= (msb_count != 3'd0) ? 7'd127 : lsb_count;
                 end else begin
-                    code <= mode[1] ? {3'b000, window} : conversion_code;
+                    code_held <= mode[1] ? {3'b000, window} : conversion_code;
                     if (!mode[0]) begin
                         gate_main <= 1'b1;
                         gate_rep  <= 1'b1;
@@ -195,7 +213,7 @@ module column_ctrl (
                 if (conv_last == ConvReset && !stopped)
                     reset_count <= 7'd127;
                 if (conv_last == ConvSignal && !stopped)
-                    code <= mode[1] ? {3'b000, rep_early ? WindowTripped : 7'd127} : 10'd1023;
+                    code_held <= mode[1] ? {3'b000, rep_early ? WindowTripped : 7'd127} : 10'd1023;
             end
         end
     end

@@ -7,6 +7,8 @@ module row_timer (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       start,
+    input  logic       lr,
+    output logic       lr_row,
     output logic       pd,
     output logic       sample,
     output logic       precharge,
@@ -44,6 +46,11 @@ module row_timer (
     logic        next_active;
     logic [10:0] next_cycle;
     logic [9:0]  ramp_count;
+    logic        row_start;
+    logic        skip;
+    logic        next_skip;
+    logic        converted_low;
+    logic        converting;
 
     // Cycle counter
     always_comb begin
@@ -62,8 +69,19 @@ module row_timer (
         end
     end
 
+    // Low-resolution rows. In low-resolution mode a row that follows a
+    // converting low-resolution row is skipped, so every second row
+    // converts, across idle time too. lr_row follows lr while the timer is
+    // idle and is held from a row's first clock to its last, so a request
+    // in mid-row takes effect at the next row.
+    assign row_start  = start && (!active || cycle == 11'(RowLength - 1));
+    assign next_skip  = row_start ? lr && converted_low : skip;
+    assign converting = next_active && !next_skip;
+
     always_comb begin
-        if (next_cycle >= 11'(SignalStart))
+        if (!converting)
+            ramp_count = '0;
+        else if (next_cycle >= 11'(SignalStart))
             ramp_count = 10'(next_cycle - 11'(SignalStart));
         else if (next_cycle >= 11'(ResetStart))
             ramp_count = 10'(next_cycle - 11'(ResetStart));
@@ -76,6 +94,9 @@ module row_timer (
         if (!rst_n) begin
             active    <= 1'b0;
             cycle     <= '0;
+            skip      <= 1'b0;
+            converted_low <= 1'b0;
+            lr_row    <= 1'b0;
             pd        <= 1'b1;
             sample    <= 1'b0;
             precharge <= 1'b0;
@@ -89,25 +110,31 @@ module row_timer (
         end else begin
             active <= next_active;
             cycle  <= next_cycle;
-            pd     <= !next_active;
-            sample <= next_active && next_cycle < 11'(SampleEnd);
-            precharge <= next_active && next_cycle < 11'(PrechargeEnd);
-            az     <= next_active && next_cycle >= 11'(AzStart) && next_cycle < 11'(AzEnd);
-            skew   <= next_active && next_cycle >= 11'(SkewStart)
+            skip   <= next_skip;
+            if (row_start)
+                converted_low <= lr && !next_skip;
+            if (row_start || !active)
+                lr_row <= lr;
+
+            pd     <= !converting;
+            sample <= converting && next_cycle < 11'(SampleEnd);
+            precharge <= converting && next_cycle < 11'(PrechargeEnd);
+            az     <= converting && next_cycle >= 11'(AzStart) && next_cycle < 11'(AzEnd);
+            skew   <= converting && next_cycle >= 11'(SkewStart)
                       && next_cycle < 11'(SignalStart + SignalLength);
-            tx     <= next_active && next_cycle >= 11'(TxStart)
+            tx     <= converting && next_cycle >= 11'(TxStart)
                       && next_cycle < 11'(TxStart + TxLength);
 
-            if (next_active && next_cycle >= 11'(ResetStart)
+            if (converting && next_cycle >= 11'(ResetStart)
                 && next_cycle < 11'(ResetStart + ResetLength))
                 conv <= ConvReset;
-            else if (next_active && next_cycle >= 11'(SignalStart)
+            else if (converting && next_cycle >= 11'(SignalStart)
                      && next_cycle < 11'(SignalStart + SignalLength))
                 conv <= ConvSignal;
             else
                 conv <= 2'b00;
 
-            lap       <= next_active && next_cycle >= 11'(SignalStart + 1024)
+            lap       <= converting && next_cycle >= 11'(SignalStart + 1024)
                          && next_cycle < 11'(SignalStart + SignalLength);
             msb_phase <= ramp_count[9:7];
             lsb_phase <= ramp_count[6:0];

@@ -13,8 +13,9 @@ module column_ctrl_tb;
     logic [1:0] tm = 2'b00;
     logic       cmp_main = 1'b1;
     logic       cmp_rep = 1'b1;
+    logic       lr = 1'b0;
 
-    logic       pd, sample, precharge, az, skew, tx, lap;
+    logic       lr_row, pd_row, pd, sample, precharge, az, skew, tx, lap;
     logic [1:0] conv;
     logic [2:0] msb_phase;
     logic [6:0] lsb_phase;
@@ -25,14 +26,15 @@ module column_ctrl_tb;
     bit verbose = 0;
     int failures = 0;
 
+    // Full mode, so the strap and code_in are inert
     row_timer timer (
-        .clk, .rst_n, .start, .pd, .sample, .precharge, .az, .skew, .tx, .conv, .lap,
-        .msb_phase, .lsb_phase
+        .clk, .rst_n, .start, .lr, .lr_row, .pd(pd_row), .sample, .precharge, .az, .skew,
+        .tx, .conv, .lap, .msb_phase, .lsb_phase
     );
 
     column_ctrl control (
-        .clk, .rst_n, .tm, .lap, .msb_phase, .lsb_phase, .conv, .cmp_main,
-        .cmp_rep, .gate_main, .gate_rep, .code
+        .clk, .rst_n, .tm, .lr(lr_row), .lead(1'b1), .pd_row, .code_in(10'd0), .lap, .msb_phase,
+        .lsb_phase, .conv, .cmp_main, .cmp_rep, .pd, .gate_main, .gate_rep, .code
     );
 
     always #10 clk = !clk;

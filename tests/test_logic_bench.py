@@ -39,6 +39,34 @@ def test_bad_output_raises(cases, name):
         logic.read_figures(text, logic.FIGURES)
 
 
+# Low-resolution counts
+LR_LINES = "failures = 1\nchecks = 1240\nlr_failures = 1\nlr_checks = 438\n"
+
+
+def test_lr_figures_read():
+    assert logic.read_figures(LR_LINES, logic.LR_FIGURES) == {"lr_failures": 1, "lr_checks": 438}
+    bench_names = logic.BENCHES[0][2]
+    assert logic.read_figures(LR_LINES, bench_names)["failures"] == 1
+    with pytest.raises(logic.BenchError):
+        logic.read_figures("failures = 0\nchecks = 1240\nlr_checks = 438\n", bench_names)
+
+
+def test_counts_agree_with_the_fail_lines():
+    figures = {"failures": 2, "checks": 1240, "reset_unknowns": 0,
+               "lr_failures": 1, "lr_checks": 438}
+    reports = ["FAIL lr follower, partner pd: wrong at 1463 cycles, first at cycle 0",
+               "FAIL lap carry from MSB 7, code: got 1, want 2"]
+    logic.counts_agree(figures, reports)
+    with pytest.raises(logic.BenchError, match="FAIL lr"):
+        logic.counts_agree(dict(figures, lr_failures=0), reports)
+    with pytest.raises(logic.BenchError, match="FAIL lr"):
+        logic.counts_agree(dict(figures, lr_failures=2), reports)
+    with pytest.raises(logic.BenchError):
+        logic.counts_agree(dict(figures, failures=1), reports)
+    with pytest.raises(logic.BenchError, match="exceeds"):
+        logic.counts_agree(dict(figures, lr_checks=1241), reports)
+
+
 def test_finish_detected(cases):
     assert logic.finished((cases / "logic" / "passing.txt").read_text())
     assert not logic.finished((cases / "logic" / "unfinished.txt").read_text())
@@ -91,13 +119,32 @@ def lose_carry(rtl):
 
 def leave_code_out_of_reset(rtl):
     source = rtl / "column_ctrl.sv"
-    text, cuts = re.subn(r"^\s*code\s*<= '0;\n", "", source.read_text(), flags=re.MULTILINE)
-    assert cuts == 1, "no reset of code in column_ctrl.sv"
+    text, cuts = re.subn(r"^\s*code_held\s*<= '0;\n", "", source.read_text(),
+                         flags=re.MULTILINE)
+    assert cuts == 1, "no reset of code_held in column_ctrl.sv"
     source.write_text(text)
 
 
+def replace_once(source, old, new):
+    text = source.read_text()
+    assert text.count(old) == 1, f"no single '{old}' in {source.name}"
+    source.write_text(text.replace(old, new))
+
+
+def let_follower_count(rtl):
+    replace_once(rtl / "column_ctrl.sv", "assign conv_own = follower ? 2'b00 : conv;",
+                 "assign conv_own = conv;")
+
+
+def skip_no_rows(rtl):
+    replace_once(rtl / "row_timer.sv",
+                 "assign next_skip  = row_start ? lr && converted_low : skip;",
+                 "assign next_skip  = 1'b0;")
+
+
 VARIANTS = {"real": None, "cut_mask": cut_arming_mask, "lost_carry": lose_carry,
-            "code_not_reset": leave_code_out_of_reset}
+            "code_not_reset": leave_code_out_of_reset, "follower_counts": let_follower_count,
+            "no_skipped_rows": skip_no_rows}
 
 
 @pytest.fixture(scope="module")
@@ -113,7 +160,7 @@ def runs(tmp_path_factory):
         VARIANTS[name](rtl)
         return logic.run(folder / "build", rtl=rtl)
 
-    with ThreadPoolExecutor(max_workers=len(VARIANTS)) as pool:
+    with ThreadPoolExecutor(max_workers=4) as pool:
         futures = {name: pool.submit(one, name) for name in VARIANTS}
         return {name: future.result() for name, future in futures.items()}
 
@@ -128,6 +175,8 @@ def test_benches_pass(runs):
     assert figures["failures"] == 0
     assert figures["checks"] >= 100
     assert figures["reset_unknowns"] == 0
+    assert figures["lr_failures"] == 0
+    assert figures["lr_checks"] >= 400
 
 
 # A fault must add failures to those of the real RTL
@@ -145,3 +194,14 @@ def test_lost_carry_fails(runs):
 
 def test_code_left_out_of_reset_gives_unknowns(runs):
     assert runs["code_not_reset"][0]["reset_unknowns"] > 0
+
+
+# Low-resolution faults must fail low-resolution checks
+def test_follower_that_counts_fails(runs):
+    added = new_failures(runs["follower_counts"][1], runs["real"])
+    assert any(line.startswith("FAIL lr ") and "partner count held" in line for line in added)
+
+
+def test_missing_skipped_rows_fail(runs):
+    added = new_failures(runs["no_skipped_rows"][1], runs["real"])
+    assert any(line.startswith("FAIL lr skipped row") and ", pd_row:" in line for line in added)

@@ -2,6 +2,8 @@
 # test_model_bench.py   parameter and figure code of the model bench
 # ---------------------------------------------------------------------------
 import importlib.util
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -141,6 +143,28 @@ def test_toggle_cut_refuses_no_ungated_toggles():
         model.toggle_cut_pct(10, 0)
 
 
+def test_toggle_share_known_answer_and_order():
+    assert model.toggle_share_pct(294, 1176) == pytest.approx(25.0)
+    assert model.toggle_share_pct(588, 1176) == pytest.approx(50.0)
+    assert model.toggle_share_pct(1176, 294) == pytest.approx(400.0)
+
+
+@pytest.mark.parametrize("low, full", [(294, 0), (-1, 1176), (0, -5)])
+def test_toggle_share_refuses_bad_counts(low, full):
+    with pytest.raises(ValueError):
+        model.toggle_share_pct(low, full)
+
+
+def test_toggle_share_of_the_model_log():
+    log = ("toggles_gated = 294\ntoggles_ungated = 1280\n"
+           "toggles_full_pair = 1176\ntoggles_lr_pair = 294\n")
+    share = model.toggle_share_pct(model.one_figure(log, "toggles_lr_pair"),
+                                   model.one_figure(log, "toggles_full_pair"))
+    assert share == pytest.approx(25.0)
+    with pytest.raises(ValueError):
+        model.one_figure("toggles_full_pair = 1176\n", "toggles_lr_pair")
+
+
 # decks and logs
 def test_deck_body_drops_the_title_and_fixes_paths(tmp_path):
     text = "bench title\n.include benches/pixel.spice\n.param charge    = 0.44f\nR1 a b 1k\n"
@@ -233,3 +257,19 @@ def test_window_swaps_add_the_column_at_both_flips(tmp_path):
     assert "meas tran col_at_main find v(col) at=$&t_main" in body
     assert "meas tran col_at_rep find v(col) at=$&t_rep" in body
     assert "let main_from = t_rep\n" in body
+
+
+# the model's toggles mode: a follower and a skipped row never count
+def test_model_pair_toggles(tmp_path):
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} is not on PATH"
+    build = tmp_path / "column_model.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(build)]
+                   + [str(ROOT / source) for source in model.MODEL_SOURCES],
+                   check=True, capture_output=True, text=True)
+    log = model.run_model(["+noise_v=0", "+mode=toggles", f"+drop_v={model.MID_SCALE_V:.6e}"],
+                          tmp_path, build)
+    gated = model.one_figure(log, "toggles_gated")
+    assert gated > 0
+    assert model.one_figure(log, "toggles_full_pair") == 4 * gated
+    assert model.one_figure(log, "toggles_lr_pair") == gated

@@ -175,6 +175,27 @@ def noise_density(build, out_dir, label):
     save(figure, out_dir, "noise_density.png", label)
 
 
+def pair_supply(build, out_dir, label):
+    path = build / "column/spec/low_resolution/tt/pair_supply.txt"
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != 4:
+        raise SystemExit(f"{path}: expected time and three supply currents")
+    time, pair = data[:, 0] * 1e6, data[:, 1] * 1e6
+    row_us = 1463 * 0.02
+    figure, axis = plt.subplots(figsize=(5.5, 2.6))
+    axis.plot(time, pair, lw=0.5, color="tab:blue")
+    names = ("full mode", "low resolution", "skipped", "low resolution")
+    for index, name in enumerate(names):
+        start = 0.05025 + index * row_us
+        axis.axvline(start, color="0.6", lw=0.5)
+        axis.text(start + 0.5, 0.93, name, transform=axis.get_xaxis_transform(), fontsize=7)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("pair supply current (uA)")
+    axis.set_xlim(0, 4 * row_us + 0.1)
+    axis.set_ylim(0, 60)
+    save(figure, out_dir, "lr_supply.png", label)
+
+
 def main(argv):
     if len(argv) != 4:
         raise SystemExit(__doc__)
@@ -185,6 +206,7 @@ def main(argv):
     tail_recovery(build, out_dir, label)
     wake(build, out_dir, label)
     noise_density(build, out_dir, label)
+    pair_supply(build, out_dir, label)
 
 
 if __name__ == "__main__":
