@@ -33,7 +33,9 @@ second_stage (two)        gain stage, level restore,      schematic
                           output inverter
 column_ctrl, row_timer    synchronisers, gated two-step   synthesised, sky130hd
                           count, double sampling, test
-                          modes; row schedule
+                          modes, low-resolution
+                          follower; row schedule,
+                          skipped rows
 ========================  ==============================  ======================
 
 ::
@@ -69,7 +71,9 @@ vdd, vss        supply     analog supply, 1.7 to 1.9 V
 vddd            supply     logic supply of the switch buffers
 col             in         pixel column line
 ramp            in         global ramp, 0.5 mV a clock falling
-pd              in         power-down, high between rows
+pd              in         power-down, from column_ctrl's pd: high
+                           between rows, in skipped rows and in a
+                           low-resolution follower's rows
 sample          in         tail and load gates sampled while high
 precharge       in         preamp input gates precharged while high
 az              in         auto-zero
@@ -115,19 +119,19 @@ The following table gives every row of the specification and the
 project's own rows with its limit and its worst figure over the corners
 tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, passives high) and ff_hot
 (ff, 1.9 V, 85 C, passives low), and over 20 mismatch seeds a corner
-where stated. The figures come from the CI run on commit b91254f, on the
+where stated. The figures come from the CI run on commit 0a1a6c3, on the
 extracted preamp and current control with the second stage and the
 column load as schematics.
 
 ================================  ==============  ===============  =========  ==========
 Parameter                         Limit           Worst            Corner     Netlist
 ================================  ==============  ===============  =========  ==========
-Code error, 96 to 224 LSB         within 2 LSB    +1.11 LSB        ss_cold    extracted
-Code error near 1015 LSB          within 2 LSB    +1.90 LSB        ff_hot     extracted
-Code error, dark, 9 to 26 LSB     within 2 LSB    -1.22 LSB        ff_hot     extracted
+Code error, 96 to 224 LSB         within 2 LSB    +0.56 LSB        tt         extracted
+Code error near 1015 LSB          within 2 LSB    +1.48 LSB        ff_hot     extracted
+Code error, dark, 9 to 26 LSB     within 2 LSB    -1.23 LSB        ff_hot     extracted
 Gated minus ungated code          within 1 LSB    0                tt         extracted
-Prediction window, 20 seeds       32 to 96 clk    91.4 clk         ff_hot     extracted
-Window margin, 20 seeds           38 to 90 clk    91.4 clk (MISS)  ff_hot     extracted
+Prediction window, 20 seeds       32 to 96 clk    91.0 clk         ff_hot     extracted
+Window margin, 20 seeds           38 to 90 clk    91.0 clk (MISS)  ff_hot     extracted
 Window near 900 LSB               32 to 96 clk    88.6 clk         ff_hot     extracted
 Main tail 100 ns after ungating   within 2%       -0.05%           tt         extracted
 Main output dip after ungating    10 clk max      0                all        extracted
@@ -147,17 +151,24 @@ Tail headroom in auto-zero        0.15 V min      0.206 V          ss_cold    ex
 Auto-zero from power-down         within 5 mV     +1.15 mV         ss_cold    extracted
 Replica releases at threshold     0               0                all        extracted
 DNL, full ramp                    within 0.5 LSB  -0.12 LSB        all        model
-INL, full ramp                    within 1 LSB    +0.58 LSB        ff_hot     model
+INL, full ramp                    within 1 LSB    +0.57 LSB        ff_hot     model
 Model minus transistor window     within 4 clk    +0.40 clk        ff_hot     model
 LSB toggles cut at mid-scale      80% (stretch)   74.6%            ff_hot     model
 TM=10 report, dark column         0               0                tt         extracted
-TM=10 report minus window, 160    within 2 clk    -0.48 clk        tt         extracted
+TM=10 report minus window, 160    within 2 clk    -0.47 clk        tt         extracted
 Logic bench failures              0               0                            logic
-Logic bench checks                100 min         797                          logic
+Logic bench checks                100 min         1280                         logic
 Outputs unknown after reset       0               0                            logic
-Setup slack, slow and fast        0 ns min        9.24 ns          slow       flow
-Hold slack, slow and fast         0 ns min        0.126 ns         fast       flow
+Low-resolution logic failures     0               0                            logic
+Low-resolution logic checks       400 min         478                          logic
+Setup slack, slow and fast        0 ns min        8.65 ns          slow       flow
+Hold slack, slow and fast         0 ns min        0.130 ns         fast       flow
 Routing violations                0               0                            flow
+Gating saving, row at 512 LSB     10% min         12.3%            tt         extracted
+Low-resolution code change        within 1 LSB    -0.27 LSB        tt         extracted
+Follower minus lead code          0               0                tt         extracted
+Low-resolution power share        27% max         26.3%            tt         extracted
+Low-resolution LSB toggles        24 to 26%       25.0%            tt         model
 ================================  ==============  ===============  =========  ==========
 
 The code error against the ideal code is shown in the following plot.
@@ -167,7 +178,7 @@ The code error against the ideal code is shown in the following plot.
 4 Prediction window and its screen
 ==================================
 
-The replica flips 70 to 92 LSB clocks before the main preamp over every
+The replica flips 70 to 91 LSB clocks before the main preamp over every
 corner and seed, as shown in the following plot. The window is its
 offset at 2:1 (37 to 43 mV, section 5) in LSB, plus the difference of the
 two flip delays. The ramp and the column line reach the pair's gates
@@ -185,14 +196,14 @@ needs pixel steps of 40 LSB or more, and reads a stuck or dead replica as
 0 or 127. The report is written at the main flip, or at the ramp end
 when the main never flips, so it is read after the row. On transistors
 with the real logic at tt, a dark column reports 0 and the report of a
-column at 160 LSB is 0.48 clocks under the window measured on its
+column at 160 LSB is 0.47 clocks under the window measured on its
 comparator outputs.
 
 5 Offsets after auto-zero
 =========================
 
 The following table gives the offsets of the drawn preamp, input-referred
-at the pins, over 20 mismatch seeds at each corner (CI run on b91254f).
+at the pins, over 20 mismatch seeds at each corner (CI run on 0a1a6c3).
 
 ==========  =====================  ====================
 Corner      Replica at 2:1 (mV)    Main residual (mV)
@@ -222,7 +233,7 @@ in the following plot.
 =======
 
 The following table gives the supply current in each phase at tt. The
-on and gated figures are measured; the row average is computed from them.
+on and gated figures are measured.
 
 =====================================  ============  ======================
 Phase                                  Current       Source
@@ -233,13 +244,28 @@ Main preamp and second stage, on       2.42 uA       tail bench
 Same, gated                            1.4% of on    gated_share row
 =====================================  ============  ======================
 
-At mid-scale (code 512) the main channel is gated for about 496 clocks
-before the replica flip and, with the replica channel, for about 576
-clocks after the main flip, out of 1463. Taking the replica channel at the
-main's 2.42 uA, gating saves about 2.7 uA of the 13.15 uA, so the row
-average is about 10.4 uA (18.8 uW) at mid-scale. The reference core at
-four times the unit current, which holds the wake, costs 3.2 uW of the
-all-on power.
+The row-average power of one column over a full-mode row at a 512 LSB
+step, from power-down, is given in the following table (row_power deck
+at tt, CI run on 0a1a6c3, column load through the pixel included, switch
+drivers on vddd not included).
+
+=====================================  ============  ======================
+Row at code 512                        Power         Energy a step
+=====================================  ============  ======================
+Gated (TM=00)                          20.04 uW      0.573 pJ
+Ungated (TM=01)                        22.84 uW      0.653 pJ
+=====================================  ============  ======================
+
+The energy a step is the row's energy (power times the 29.26 us row)
+over 1024 codes. The main channel is gated for 510 clocks before the
+replica flip and, with the replica channel, for 562 clocks after the main
+flip, out of 1463, and saves 2.11 to 2.16 uA while gated. Gating thus
+saves 12.3% of the ungated row, against the 17.6% that the
+replica-comparator paper reads, because the blocks it turns off carry
+about 17% of the row current. The column load (2 uA through the pixel),
+the current control and the wake (about 24.5 uA for 50 clocks) are never
+gated. The reference core at four times the unit current, which holds
+the wake, costs 3.2 uW of the all-on power.
 
 8 Settling
 ==========
@@ -255,7 +281,7 @@ After power-down the bias currents are ready for auto-zero within 0.964,
 in their bands by 0.904 us, and the reference is within 0.03% of its
 final current when sampling ends. The last to settle is the second-stage
 load line, kicked when the second stages switch near 1 us, as the
-following plot shows (section 10).
+following plot shows (section 11).
 
 .. image:: figures/wake.png
 
@@ -270,19 +296,100 @@ full rules and LVS. The layouts are shown below.
 
 .. image:: figures/current_control_layout.png
 
-10 Known limitations
+10 Low-resolution mode
+======================
+
+The column array can run a 2x2 sub-sampled low-resolution mode, after
+the 1/4 mode of the configurable-pixel paper (section on pixel
+sub-sampling). Of each 2x2 block of pixels one is converted, and its code
+stands for all four, so a block costs one conversion a frame instead of
+four. The columns work in pairs. The lead column of a pair converts as in
+full mode, gated, double sampled and with TM honoured. Its neighbour, the
+follower, keeps its analog blocks in power-down for the whole row, does
+not clock its counters, and repeats the lead's code. row_timer skips
+every second row. The mode uses the following pins.
+
+==============  ===========  =========  ==========================================
+Pin             Block        Direction  Function
+==============  ===========  =========  ==========================================
+lr              row_timer    in         low-resolution mode, taken at each row's
+                                        first clock
+lr_row          row_timer    out        lr as taken for the row, to every
+                                        column_ctrl's lr
+lead            column_ctrl  in         strap, high on the converting column of
+                                        a pair
+code_in[9:0]    column_ctrl  in         code of the pair's lead column
+pd_row          column_ctrl  in         row_timer's pd
+pd              column_ctrl  out        the column's power-down, pd_row or (lr
+                                        and not lead), to the column's pd pin
+==============  ===========  =========  ==========================================
+
+A change of lr takes effect at the next row's first clock, also when it
+is requested in mid-row, and lr_row follows lr while row_timer is idle.
+The rows run as given in the following table.
+
+==============================  ==================  ==================  ==============
+Row                             Lead                Follower            Codes
+==============================  ==================  ==================  ==============
+Full mode                       converts            converts            new, each own
+First low-resolution row        converts            power-down          new, follower
+                                                                        repeats lead
+Next low-resolution row         power-down          power-down          held
+(skipped)
+Low-resolution rows after it    alternate converting and skipped rows
+==============================  ==================  ==================  ==============
+
+In a skipped row pd stays high from its first clock to its last, and no
+other row control or ramp count moves. The row that follows a converting
+low-resolution row is skipped, also across idle time between rows, and
+the first low-resolution row after full mode converts. Because the gate
+precharge is a row control, each column masks it with its own pd, so a
+follower draws no precharge current.
+
+The average analog power of a pair in each mode at tt is given in the
+following table (low-resolution deck, four rows at a 512 LSB step, CI
+run on 0a1a6c3).
+Steady full-mode rows follow one another without a power-down, and in
+steady low-resolution mode every conversion wakes from the power-down of
+the skipped row before it.
+
+=============================================  ============  ==========
+Pair, average over two rows                    Power         Share
+=============================================  ============  ==========
+Full mode, rows back to back                   39.31 uW      100%
+Low resolution, skipped and converting rows    10.36 uW      26.3%
+=============================================  ============  ==========
+
+The share is at most 27% (the paper reads 2.7 of 9.8 mW). One conversion
+in four column-rows gives 25%, the wake from power-down adds 1.1 points
+and the power-down rows 0.2 points. The first low-resolution rows after
+full mode, whose conversion needs no wake, read 25.0% of a full-mode row
+that starts from power-down. A follower draws 0.015 uW in
+power-down. The pair's supply current over the four rows, averaged over
+each clock, is shown in the following plot.
+
+.. image:: figures/lr_supply.png
+
+The lead's code error at a 512 LSB step is +0.19 LSB in full mode, -0.08
+LSB in the first low-resolution row and +0.09 LSB in the row after a
+skipped row, and the follower's code equals the lead's from the lead's
+latch to the end of the last row. The LSB counter of the pair toggles
+25.0% as often in low-resolution mode as in full mode (model).
+
+11 Known limitations
 ====================
 
 - The wake meets 1 us but not the 0.9 us margin at tt (0.964 us) and
   ss_cold (0.983 us). The second-stage load line is kicked by 4 to 6%
   when the second stages switch as the preamp outputs drift after the
   precharge.
-- The prediction window at ff_hot reaches 91.4 clocks over 20 seeds, 4.6
+- The prediction window at ff_hot reaches 91.0 clocks over 20 seeds, 5.0
   clocks from its 96-clock limit and over the 90-clock margin. The
   coupling of the input gates is 0.80 to 0.84, against 0.95 planned.
-- The code near 1015 LSB at ff_hot reads +1.90 LSB, 0.1 LSB inside its
-  limit, and 12 of 20 mismatch seeds there read +2.08 to +3.92 LSB
-  (design notes 10.2).
+- The code near 1015 LSB at ff_hot reads +1.48 LSB without mismatch, and
+  12 of 20 mismatch seeds there read +2.08 to +3.92 LSB in the run of
+  design notes 10.2, made before the column's precharge driver was
+  changed (section 10) and not repeated since.
 - At ff, 1.9 V, 85 C with passives high the reset conversion flips 118
   clocks into its 128-clock ramp, 9 clocks from the saturation of the
   reset count. The column line is still falling from the gate precharge
@@ -293,8 +400,18 @@ full rules and LVS. The layouts are shown below.
   because the simulator's logic shim reports a 0.15 ns time reversal at
   the first clock edge. The run completes and its log reads +0.74 to
   +1.12 LSB (signoff sim of the codes deck on commit 56c09fd).
-- The LSB-counter toggle cut at mid-scale is 74.9 to 75.7%, short of the
+- The LSB-counter toggle cut at mid-scale is 74.6 to 76.4%, short of the
   80% stretch goal. The reset conversion, which is never gated, gives 132
   of the 294 toggles of a gated row.
 - The second stage and the column load are not drawn. The noise figure is
   an estimate from .noise.
+- The runs at the crossings of the ranges and the full-scale run over 20
+  seeds were made before the column's precharge driver took its own
+  power-down, and were not repeated.
+- The low-resolution mode and the gating saving are simulated at tt only,
+  at one step of 512 LSB. A follower's sample and auto-zero switches
+  still close in its rows, about 0.4 pC a row.
+- Gating saves 12.3% of a full-mode row, not the 17.6% of the
+  replica-comparator paper, because the column load, the current control
+  and the wake, which gating does not touch, draw most of the row's
+  current.

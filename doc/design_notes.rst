@@ -11,7 +11,7 @@ and its fix. Figures name the bench and corner that gave them. Each comes
 from a `signoff sim` run of that bench on the schematic as it stood at that
 step, so figures before a fix can't be reproduced from later commits. The
 figures of the present design are those of the README, from the
-`signoff run` inside `.ci/run` on commit b91254f.
+`signoff run` inside `.ci/run` on commit 0a1a6c3.
 
 1 Logic in the benches
 ======================
@@ -899,6 +899,10 @@ codes and window-report decks, the window deck near full scale, the
 start-up deck with two loaded copies and make convert on a clean clone
 beside the checks, took 16 min 38 s on this host.
 
+.ci/run on a clean clone of commit 0a1a6c3, with the row_power deck (one
+row of two columns, 230 s at tt) and the low-resolution deck (four
+rows of a pair, 602 s), took 22 min 23 s.
+
 10 Benches that can fail
 ========================
 
@@ -1010,3 +1014,115 @@ run on the patched tree).
 `make convert` stopped on a clean clone for want of the layouts that
 column.toml simulates. It now depends on them, and .ci/run runs it on a
 clean clone of the commit beside the checks (2 min 33 s alone).
+
+11 Low-resolution mode
+======================
+
+11.1 Where lr is registered
+---------------------------
+
+column_ctrl cannot see a row boundary between rows that run back to
+back, because row_timer holds pd_row low across it. A column that
+registered lr itself could only take it at the reset ramp, 125 clocks
+into the row, and a follower's power-down must hold from the row's
+first clock. row_timer therefore registers lr once for every column
+(lr_row) at the first clock of each row and follows lr while it is
+idle, and column_ctrl takes lr_row as its lr. A follower's pd is
+pd_row or lr_row, so at a row start from idle only pd_row moves, and
+the OR gate never sees one input rise as the other falls. The skip
+parity is kept across idle time, so a frame that pauses between its
+rows still converts every second one. It is cleared by reset and by a
+full-mode row.
+
+11.2 Precharge in a follower's rows
+-----------------------------------
+
+The first run of the low-resolution deck (signoff sim at tt, three rows)
+found a follower drawing about 6.3 uA over cycles 0 to 34 of its
+converting row (3.9 pC). The gate precharge is a row control from
+row_timer, so it pulsed in a column that was in power-down, and the
+preamps' precharge followers drew from vdd. The column's precharge
+driver is now an AND with its own pd inverted (sky130_fd_sc_hd__and2b_2
+in place of the buffer). The follower's power, averaged over its
+converting and skipped rows, fell from 0.24 to 0.11 uW in the same deck.
+In the four-row deck it reads 0.21 uW over the converting row, most of
+which is its turn-off at the row start, and 0.015 uW in the rows after
+it (CI run on 0a1a6c3). The sample and auto-zero switches still close in
+a follower's rows, and the first run's currents put about 0.4 pC a row
+on them, which is left.
+
+A lead's precharge still rises and falls with the row control, through a
+different gate. The codes at ss_cold read 91, 154 and 217 on b91254f, 91,
+153 and 217 on 0a1a6c3, and 91, 153 and 216 on 0a1a6c3 with the buffer
+put back (signoff sim of the codes deck at ss_cold). Their column levels
+moved by 0.3 to 0.4 LSB between b91254f and 0a1a6c3, where the row
+sources also changed, so the code errors moved by up to 1 LSB as codes
+crossed a quantisation step, to -0.26 to +0.24 LSB. What moved the levels
+was not isolated further.
+
+11.3 Pixel of a skipped row
+---------------------------
+
+A skipped row transfers nothing, so the bench pixel's charge of that row
+adds to the next converted row. The row sources take a second emptying
+pulse, which the low-resolution deck places where the skipped row would
+have transferred. At 15 clocks it left part of the charge, and the row
+after the skipped row read a step of 518.8 LSB against 511.8 LSB in the
+full-mode row. As long as the row's transfer (25 clocks) it reads 511.9
+LSB.
+
+The step also moves by a fraction of an LSB from row to row, because the
+pixel's reset level does (0.880, 0.878 and 0.878 V in the deck's three
+converting rows). The lr_codes row therefore compares each row's code
+error against its own step, not the bare codes. The bare codes read 512,
+511 and 512 (CI run on 0a1a6c3).
+
+11.4 Power of the mode
+----------------------
+
+A converting row that wakes from power-down costs more than one that
+follows a converting row (20.54 against 19.66 uW at tt, CI run on
+0a1a6c3), because the
+column draws about 24.5 uA over the 50-clock wake (row_power deck). In
+steady low-resolution mode every conversion wakes, and in steady full
+mode none does, so the deck runs four rows (full mode, then a
+converting, a skipped and a converting low-resolution row) and lr_power
+takes the last two against twice the lead's converting row that followed
+a converting row. That reads 26.3%. The first low-resolution rows after
+full mode, against the full-mode row that starts the deck from
+power-down, read 25.0%. Of the 26.3%, the wake adds 1.1 points to the
+25% of one conversion in four column-rows, and the power-down rows 0.2
+points.
+
+11.5 Saving of the gating
+-------------------------
+
+The row_power deck runs one full-mode row from power-down at a 512 LSB
+step in two columns, gated (TM=00) and ungated (TM=01). The gated column
+averages 20.04 uW and the ungated one 22.84 uW, a saving of 12.3%,
+against the 17.6% that the replica-comparator paper reads (CI run on
+0a1a6c3). The main channel is gated for 1072 of the 1463 clocks, and gating
+saves 2.11 uA while only the main tail is off and 2.16 uA once both are,
+so 12.3% is what the duty gives. The blocks that gating turns off carry
+about 17% of this column's row current. The column load through the
+pixel (2 uA), the current control with its reference at four times the
+unit current, and the 24.5 uA of the wake are never gated. The floor of
+the gating_saving row follows from the window's 96-clock limit and the
+gated share's 10% limit, 0.9 x 2.11 uA for 1056 clocks, which is 10.8%
+of the ungated row, so the floor is 10%.
+
+11.6 Logic bench and model
+--------------------------
+
+Icarus's $countones gave 6146 toggles of a gated row instead of 294 in
+the model's testbench. A per-bit loop counts them now. The testbench's
+follower column is clocked through a gate, one simulation step after the
+lead, so a reset release and a start made on the rising edge reached the
+two columns at different edges. Both now change between edges, and the
+noise, density and window outputs of the model bench are the same as
+before. The reset test started with a full-mode row, so a row_timer
+without a reset of its low-resolution parity gave no unknown output. Its
+first row is now a low-resolution row, and the same copy gives 134
+unknown outputs. A missing reset of the skip flag itself never reaches
+an output, because the flag is rewritten at every row start before it
+is used.

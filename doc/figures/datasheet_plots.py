@@ -180,8 +180,15 @@ def pair_supply(build, out_dir, label):
     data = np.loadtxt(path, skiprows=1, ndmin=2)
     if data.shape[1] != 4:
         raise SystemExit(f"{path}: expected time and three supply currents")
-    time, pair = data[:, 0] * 1e6, data[:, 1] * 1e6
-    row_us = 1463 * 0.02
+    # Each point is the mean over the clock period that ends there, because
+    # the current swings within every clock
+    step_us, clock_us = 0.5e-3, 0.02
+    grid = np.arange(data[0, 0] * 1e6, data[-1, 0] * 1e6, step_us)
+    current = np.interp(grid, data[:, 0] * 1e6, data[:, 1] * 1e6)
+    width = int(round(clock_us / step_us))
+    total = np.concatenate(([0.0], np.cumsum(current)))
+    time, pair = grid[width - 1:], (total[width:] - total[:-width]) / width
+    row_us = 1463 * clock_us
     figure, axis = plt.subplots(figsize=(5.5, 2.6))
     axis.plot(time, pair, lw=0.5, color="tab:blue")
     names = ("full mode", "low resolution", "skipped", "low resolution")
@@ -190,9 +197,9 @@ def pair_supply(build, out_dir, label):
         axis.axvline(start, color="0.6", lw=0.5)
         axis.text(start + 0.5, 0.93, name, transform=axis.get_xaxis_transform(), fontsize=7)
     axis.set_xlabel("time (us)")
-    axis.set_ylabel("pair supply current (uA)")
+    axis.set_ylabel("pair supply current,\nclock average (uA)")
     axis.set_xlim(0, 4 * row_us + 0.1)
-    axis.set_ylim(0, 60)
+    axis.set_ylim(0, 45)
     save(figure, out_dir, "lr_supply.png", label)
 
 

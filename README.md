@@ -11,6 +11,10 @@ conversion. The analog blocks are hand-written SPICE on pfet_01v8,
 nfet_01v8, cap_mim_m3_1 and res_high_po, and the conversion control is
 synthesisable SystemVerilog. The preamp and the current control are drawn
 in Magic from the kit's device generators and simulated after extraction.
+A 2x2 sub-sampled low-resolution mode runs the columns in pairs: the lead
+column converts, its follower stays in power-down and repeats the lead's
+code, and every second row is skipped, which brings a pair to 26% of its
+full-mode power.
 
 ## 1 Block diagram
 
@@ -44,8 +48,8 @@ The blocks and their files are listed in the following table.
 | Current control | analog/current_control.spice | layout/current_control.tcl, 15965 um2 |
 | Second stage, restore and inverter | analog/second_stage.spice | schematic |
 | Column, joining the blocks | analog/column.spice | |
-| Conversion control | rtl/column_ctrl.sv | |
-| Row timing | rtl/row_timer.sv | |
+| Conversion control, low-resolution follower | rtl/column_ctrl.sv | |
+| Row timing, skipped rows | rtl/row_timer.sv | |
 | Real-number model of the column | model/column_model.sv | |
 | Logic bench and reset test | tb/logic_bench.sv, tb/logic_reset_tb.sv | |
 | Logic through the stock ORFS flow | flow/ | sky130hd |
@@ -63,8 +67,8 @@ made by `make figures` from the GDS that `make layout` writes.
 ## 2 Results
 
 The figures below come from the `signoff run` of every configuration
-inside `.ci/run`, on a clean clone of commit b91254f with an empty HOME
-(wall time 16 min 38 s on 8 cores; verdicts SIGNOFF OPEN for the column,
+inside `.ci/run`, on a clean clone of commit 0a1a6c3 with an empty HOME
+(wall time 22 min 23 s on 8 cores; verdicts SIGNOFF OPEN for the column,
 SIGNOFF PASS for the preamp and the current control). Every column bench
 simulates the extracted preamp and current control, with the second stage
 and the column load as schematics. Each figure is the worst over the
@@ -74,9 +78,9 @@ so. The datasheet (doc/datasheet.rst) gives the same table with its plots.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| column_tt and codes at 96, 160, 224 LSB (LSB) | within 2 | +0.06 to +0.52 | +0.44 to +1.11 | -0.16 to +0.43 | met |
+| column_tt and codes at 96, 160, 224 LSB (LSB) | within 2 | +0.10 to +0.56 | -0.26 to +0.24 | -0.18 to +0.41 | met |
 | gating, gated minus ungated code (LSB) | within 1 | 0 | | | met |
-| window, 20 seeds a corner (clocks) | 32 to 96 | 74.9 to 84.8 | 70.3 to 80.9 | 83.5 to 91.4 | met |
+| window, 20 seeds a corner (clocks) | 32 to 96 | 73.7 to 83.6 | 70.8 to 80.4 | 84.4 to 91.0 | met |
 | tail_settling (%) | within 2 | -0.05 | +0.05 | -0.01 | met |
 | wake (us) | at most 1 | 0.964 | 0.983 | 0.903 | met |
 | startup, 1 us supply ramp (us) | at most 5 | 1.25 | 2.90 | 1.24 | met |
@@ -85,37 +89,44 @@ so. The datasheet (doc/datasheet.rst) gives the same table with its plots.
 | power, all blocks on (uW) | at most 25 | 23.67 | | | met |
 | pd_current (nA) | at most 50 | | | 1.42 | met |
 | tail_headroom, own row (V) | at least 0.15 | 0.254 | 0.206 | 0.296 | met |
-| full_scale near 1015 LSB, read after the ramp end, own row (LSB) | within 2 | +1.09 | +0.89 | +1.90 | met |
+| full_scale near 1015 LSB, read after the ramp end, own row (LSB) | within 2 | +1.14 | +0.89 | +1.48 | met |
 | window_full_scale, window near 900 LSB, own row (clocks) | 32 to 96 | 80.9 | 76.8 | 88.6 | met |
 | az_from_power_down, own row (mV) | within 5 | +0.04 | +1.15 | +0.04 | met |
-| dark_codes, 9 to 25 LSB, own row (LSB) | within 2 | -1.11 to 0.00 | -0.02 to +0.13 | -1.22 to -0.02 | met |
+| dark_codes, 9 to 25 LSB, own row (LSB) | within 2 | -1.10 to 0.00 | -0.95 to -0.02 | -1.23 to -0.03 | met |
 | replica_chatter, releases in the ramp holds, own row | at most 0 | 0 | 0 | 0 | met |
 | gated_share, main channel while gated, own row (%) | at most 10 | 1.40 | 1.76 | 1.70 | met |
 | rail_settling, vx and vxs, own row (mV) | within 10 | 2.9 | 5.6 | 3.5 | met |
 | startup_slow_supply, end of a 10 us supply ramp, own row (us) | at most 5 | 0.15 | 0.36 | 0.11 | met |
 | wake_high_supply, ss at 1.9 V and -20 C, own row (us) | at most 1 | | 0.930 | | met |
 | wake_margin, own row (us) | at most 0.9 | 0.964 | 0.983 | 0.903 | missed, open |
-| window_margin, 20 seeds a corner, own row (clocks) | 38 to 90 | 74.9 to 84.8 | 70.3 to 80.9 | 83.5 to 91.4 | missed at ff_hot, open |
+| window_margin, 20 seeds a corner, own row (clocks) | 38 to 90 | 73.7 to 83.6 | 70.8 to 80.4 | 84.4 to 91.0 | missed at ff_hot, open |
 | main_recovery, dip after ungating, 20 seeds, own row (clocks) | at most 10 | 0 | 0 | 0 | met |
 | preamp replica_offset, 20 seeds, block row (mV) | 25 to 43 | 37.1 to 40.5 | 36.8 to 40.4 | 39.3 to 42.4 | met |
 | preamp main_offset, 20 seeds, block row (mV) | within 2 | -0.29 to -0.20 | -0.52 to -0.30 | -0.28 to -0.20 | met |
 | current_control gated_tail, block row (%) | at most 10 | 2.74 | 3.19 | 2.79 | met |
 | dnl, model (LSB) | within 0.5 | -0.12 | -0.12 | -0.12 | met |
-| inl, model (LSB) | within 1 | +0.16 | -0.10 | +0.58 | met |
-| model_agreement, model minus transistor window (clocks) | within 4 | -0.11 | -0.06 | +0.40 | met |
+| inl, model (LSB) | within 1 | +0.16 | -0.10 | +0.57 | met |
+| model_agreement, model minus transistor window (clocks) | within 4 | -0.09 | -0.05 | +0.40 | met |
 | toggle_cut at mid-scale, model, stretch (%) | at least 80 | 76.4 | 75.9 | 74.6 | stretch missed |
 | model_window, own row (clocks) | 32 to 96 | 79.3 | | | met |
 | window_report_dark, TM=10 report of a dark column read after the row, own row (clocks) | 0 | 0 | | | met |
-| window_report_agreement, report minus window at 160 LSB, own row (clocks) | within 2 | -0.48 | | | met |
-| logic_bench failures, checks, reset unknowns | 0, 100 min, 0 | 0, 797, 0 | | | met |
-| flow setup and hold slack (ns), route violations | 0 min, 0 min, 0 | 9.24, 0.126, 0 | | | met |
+| window_report_agreement, report minus window at 160 LSB, own row (clocks) | within 2 | -0.47 | | | met |
+| logic_bench failures, checks, reset unknowns | 0, 100 min, 0 | 0, 1280, 0 | | | met |
+| logic_lr, logic_lr_checks, low-resolution cases of the logic bench, own rows | 0, 400 min | 0, 478 | | | met |
+| flow setup and hold slack (ns), route violations | 0 min, 0 min, 0 | 8.65, 0.130, 0 | | | met |
+| gating_saving, row-average power saved by gating, one row at 512 LSB, own row (%) | at least 10 | 12.3 | | | met |
+| lr_codes, lead's code error in low-resolution rows minus full mode, own row (LSB) | within 1 | -0.27 | | | met |
+| lr_follower, follower's code minus its lead's, own row (LSB) | 0 | 0 | | | met |
+| lr_power, pair in low-resolution mode, share of full mode, own row (%) | at most 27 | 26.3 | | | met |
+| lr_toggles, pair's LSB toggles in low-resolution mode, share of full mode, model, own row (%) | 24 to 26 | 25.0 | | | met |
 
 Both drawn blocks pass DRC (the kit's KLayout deck and Magic's full
 rules) and LVS, and their planted faults (a replica mirror that never
 leaves 1:1, a crossed pair finger, a C_B plate driven the wrong way) are
 each caught, as are the column's (the replica fault seen through the
-model's window, start-up kick devices with their targets swapped, and a
-lost carry from the LSB counter). The preamp measures 3102 um2 and the
+model's window, start-up kick devices with their targets swapped, a
+lost carry from the LSB counter, and a low-resolution follower that
+never powers down). The preamp measures 3102 um2 and the
 current control 15965 um2. The stability figure is the lowest phase
 margin of the auto-zero loop, the vx and vxs rails in auto-zero, at the
 trip point and at a rail, and the reference loop (loop gain below one at
@@ -124,12 +135,22 @@ copy of the netlist under test with the real preamps and second stages as
 loads. The noise figure is an estimate from .noise, input-referred after
 double sampling, because ngspice has no periodic noise analysis. Two own
 rows that hold margins inside the specification's limits are missed: the
-wake is 0.964 and 0.983 us at tt and ss_cold against 0.9 us, and 3 of
-the 20 ff_hot window seeds read 90.1 to 91.4 clocks against 90.
-signoff/pending gives their figures and the attempts made. The full-scale
-code at ff_hot stands 0.1 LSB inside its limit. The runs at the crossings
-of the ranges (`make crossings`) and the full-scale run over 20 seeds
-(`make full_scale_seeds`) are tabulated in the design notes.
+wake is 0.964 and 0.983 us at tt and ss_cold against 0.9 us, and 2 of
+the 20 ff_hot window seeds read 90.2 and 91.0 clocks against 90.
+signoff/pending gives their figures and the attempts made. The runs at
+the crossings of the ranges (`make crossings`) and the full-scale run
+over 20 seeds (`make full_scale_seeds`) are tabulated in the design
+notes. They were made before the column's precharge driver took the
+column's own power-down (design notes 11.2), and were not repeated.
+
+The low-resolution mode and the gating are judged on whole rows with the
+real logic, at a 512 LSB step at tt, in the same run. One column
+averages 20.04 uW over a gated full-mode row and 22.84 uW ungated, so a
+conversion step costs 0.573 pJ gated and 0.653 pJ ungated (the row's
+energy over 29.26 us, divided by 1024). A lead and its follower average
+10.36 uW over a skipped row and the converting row after it, 26.3% of
+the 39.31 uW that they draw over two full-mode rows, so the conversion of
+a 2x2 block costs 606 pJ, or 0.59 pJ a step.
 
 ## 3 Commands
 
