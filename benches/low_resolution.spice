@@ -182,8 +182,8 @@ echo "lr_code_difference_lsb = $&lr_difference"
 * ---------------------------------------------------------------------------
 * Follower output and held codes
 * ---------------------------------------------------------------------------
-* The follower is watched from the lead's row-2 latch to the end of row 4,
-* and the lead's code over the skipped row 3
+* The follower is watched from column 0's row-2 latch to the end of row 4,
+* and column 0's code over the skipped row 3
 let follow = v(code_1) - v(code_0)
 meas tran follow_latched find follow at=$&latched_lr
 meas tran follow_wake find follow at=$&latched_wake
@@ -204,11 +204,11 @@ if run_end > row_end
 end
 
 * ---------------------------------------------------------------------------
-* Power-down of the follower (rows 2 to 4) and the lead (row 3)
+* Power-down of the follower (rows 2 to 4) and of its lead (row 3)
 * ---------------------------------------------------------------------------
 * pd is registered at the row's first clock, so each check starts 2 ns
 * after it. The follower's pd must stay low over row 1, where lr rises,
-* and the lead's over row 4.
+* and its lead's over row 4.
 if run_end > row_end
   let pd_from = row_1 + 2n
   meas tran pd_follower_full_max_v max v(pd_1) from=$&pd_from to=$&row_2
@@ -229,9 +229,9 @@ end
 * ---------------------------------------------------------------------------
 * Steady low-resolution rows are a skipped row and a converting row that
 * wakes from its power-down (rows 3 and 4). Steady full-mode rows follow
-* one another without a power-down, like the lead's row 2, whose analog
+* one another without a power-down, like column 0's row 2, whose analog
 * runs exactly as in full mode. So lr_power_pct is the pair's average over
-* rows 3 and 4 as a share of twice the lead's row-2 average, the pair over
+* rows 3 and 4 as a share of twice column 0's row-2 average, the pair over
 * two full-mode rows. first_lr_power_pct takes rows 2 and 3 against the
 * pair's row 1, the change from full mode after a long power-down. The
 * figures are printed only when every signal conversion was found in its

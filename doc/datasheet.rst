@@ -303,10 +303,10 @@ The column array can run a 2x2 sub-sampled low-resolution mode, after
 the 1/4 mode of the configurable-pixel paper (section on pixel
 sub-sampling). Of each 2x2 block of pixels one is converted, and its code
 stands for all four, so a block costs one conversion a frame instead of
-four. The columns work in pairs. The lead column of a pair converts as in
+four. The columns work in pairs. A pair's lead column converts as in
 full mode, gated, double sampled and with TM honoured. Its neighbour, the
 follower, keeps its analog blocks in power-down for the whole row, does
-not clock its counters, and repeats the lead's code. row_timer skips
+not clock its counters, and repeats its lead's code. row_timer skips
 every second row. The mode uses the following pins.
 
 ==============  ===========  =========  ==========================================
@@ -370,10 +370,10 @@ each clock, is shown in the following plot.
 
 .. image:: figures/lr_supply.png
 
-The lead's code error at a 512 LSB step is +0.19 LSB in full mode, -0.08
-LSB in the first low-resolution row and +0.09 LSB in the row after a
-skipped row, and the follower's code equals the lead's from the lead's
-latch to the end of the last row. The LSB counter of the pair toggles
+A lead column's code error at a 512 LSB step is +0.19 LSB in full mode,
+-0.08 LSB in the first low-resolution row and +0.09 LSB in the row after
+a skipped row, and the follower repeats each of these codes exactly,
+from its latch to the end of the last row. The LSB counter of the pair toggles
 25.0% as often in low-resolution mode as in full mode (model).
 
 11 Known limitations

@@ -1087,7 +1087,7 @@ column draws about 24.5 uA over the 50-clock wake (row_power deck). In
 steady low-resolution mode every conversion wakes, and in steady full
 mode none does, so the deck runs four rows (full mode, then a
 converting, a skipped and a converting low-resolution row) and lr_power
-takes the last two against twice the lead's converting row that followed
+takes the last two against twice a lead's converting row that followed
 a converting row. That reads 26.3%. The first low-resolution rows after
 full mode, against the full-mode row that starts the deck from
 power-down, read 25.0%. Of the 26.3%, the wake adds 1.1 points to the

@@ -393,8 +393,8 @@ module logic_bench;
             1: return "count held";
             2: return "partner count held";
             3: return "partner tails gated off";
-            4: return column_follows ? "code repeats the lead's" : "code held";
-            5: return partner_follows ? "partner code repeats the lead's" : "partner code held";
+            4: return column_follows ? "code repeats its lead's" : "code held";
+            5: return partner_follows ? "partner code repeats its lead's" : "partner code held";
             6: return "comparators parked high";
             default: return "partner comparators parked high";
         endcase
@@ -796,7 +796,7 @@ module logic_bench;
         // -------------------------------------------------------------------
         // Low-resolution mode
         // -------------------------------------------------------------------
-        // Rows from idle, the column strapped as the lead. The first
+        // Rows from idle, the column strapped as a lead. The first
         // low-resolution row after full mode converts, and every second one
         // is skipped across idle time too.
         describe_pair(2'b00, 400, 550, 1'b1, 1'b0);
@@ -811,7 +811,7 @@ module logic_bench;
         run_row();
         check_row("lr row after a skipped row");
 
-        // TM on the lead, the follower repeating its output
+        // TM on a lead, the follower repeating its output
         describe_pair(2'b00, 500, 300, 1'b1, 1'b1);
         run_row();
         check_row("lr skipped row before TM 01");

@@ -161,7 +161,7 @@ module logic_reset_tb;
         run_row("first row", RowLength - 1, 1'b1);
         run_row("skipped row", RowLength - 1, 1'b1);
 
-        // Reset while the lead's signal conversion counts
+        // Reset while a lead's signal conversion counts
         tm = 2'b10;
         run_row("broken row", ResetCycle, 1'b1);
         rst_n = 1'b0;

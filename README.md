@@ -11,9 +11,9 @@ conversion. The analog blocks are hand-written SPICE on pfet_01v8,
 nfet_01v8, cap_mim_m3_1 and res_high_po, and the conversion control is
 synthesisable SystemVerilog. The preamp and the current control are drawn
 in Magic from the kit's device generators and simulated after extraction.
-A 2x2 sub-sampled low-resolution mode runs the columns in pairs: the lead
-column converts, its follower stays in power-down and repeats the lead's
-code, and every second row is skipped, which brings a pair to 26% of its
+A 2x2 sub-sampled low-resolution mode runs the columns in pairs: one
+column of each pair (its lead) converts, the other (its follower) stays
+in power-down and repeats its lead's code, and every second row is skipped, which brings a pair to 26% of its
 full-mode power.
 
 ## 1 Block diagram
