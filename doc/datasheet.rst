@@ -263,7 +263,8 @@ flip, out of 1463, and saves 2.11 to 2.16 uA while gated. Gating thus
 saves 12.3% of the ungated row, against the 17.6% that the
 replica-comparator paper reads, because the blocks it turns off carry
 about 17% of the row current. The column load (2 uA through the pixel),
-the current control and the wake (about 24.5 uA for 50 clocks) are never
+the current control and the wake (about 24.5 uA for 50 clocks, from a
+copy of the row_power deck with an average over each phase) are never
 gated. The reference core at four times the unit current, which holds
 the wake, costs 3.2 uW of the all-on power.
 
@@ -374,7 +375,8 @@ A lead column's code error at a 512 LSB step is +0.19 LSB in full mode,
 -0.08 LSB in the first low-resolution row and +0.09 LSB in the row after
 a skipped row, and the follower repeats each of these codes exactly,
 from its latch to the end of the last row. The LSB counter of the pair toggles
-25.0% as often in low-resolution mode as in full mode (model).
+25.0% as often in low-resolution mode as in full mode (model). These
+figures come from the CI run on 0a1a6c3.
 
 11 Known limitations
 ====================

@@ -1068,8 +1068,8 @@ adds to the next converted row. The row sources take a second emptying
 pulse, which the low-resolution deck places where the skipped row would
 have transferred. At 15 clocks it left part of the charge, and the row
 after the skipped row read a step of 518.8 LSB against 511.8 LSB in the
-full-mode row. As long as the row's transfer (25 clocks) it reads 511.9
-LSB.
+full-mode row (signoff sim of the four-row deck at tt). As long as the
+row's transfer (25 clocks) it reads 511.9 LSB (CI run on 0a1a6c3).
 
 The step also moves by a fraction of an LSB from row to row, because the
 pixel's reset level does (0.880, 0.878 and 0.878 V in the deck's three
@@ -1083,12 +1083,14 @@ error against its own step, not the bare codes. The bare codes read 512,
 A converting row that wakes from power-down costs more than one that
 follows a converting row (20.54 against 19.66 uW at tt, CI run on
 0a1a6c3), because the
-column draws about 24.5 uA over the 50-clock wake (row_power deck). In
+column draws about 24.5 uA over the 50-clock wake (a copy of the
+row_power deck at tt with an average over each phase). In
 steady low-resolution mode every conversion wakes, and in steady full
 mode none does, so the deck runs four rows (full mode, then a
 converting, a skipped and a converting low-resolution row) and lr_power
 takes the last two against twice a lead's converting row that followed
-a converting row. That reads 26.3%. The first low-resolution rows after
+a converting row. That reads 26.3% (CI run on 0a1a6c3). The first
+low-resolution rows after
 full mode, against the full-mode row that starts the deck from
 power-down, read 25.0%. Of the 26.3%, the wake adds 1.1 points to the
 25% of one conversion in four column-rows, and the power-down rows 0.2
@@ -1115,7 +1117,7 @@ of the ungated row, so the floor is 10%.
 --------------------------
 
 Icarus's $countones gave 6146 toggles of a gated row instead of 294 in
-the model's testbench. A per-bit loop counts them now. The testbench's
+the model's testbench (scratch runs of the toggles mode at tt). A per-bit loop counts them now. The testbench's
 follower column is clocked through a gate, one simulation step after the
 lead, so a reset release and a start made on the rising edge reached the
 two columns at different edges. Both now change between edges, and the
@@ -1123,6 +1125,6 @@ noise, density and window outputs of the model bench are the same as
 before. The reset test started with a full-mode row, so a row_timer
 without a reset of its low-resolution parity gave no unknown output. Its
 first row is now a low-resolution row, and the same copy gives 134
-unknown outputs. A missing reset of the skip flag itself never reaches
+unknown outputs (a scratch run of the reset test on that copy). A missing reset of the skip flag itself never reaches
 an output, because the flag is rewritten at every row start before it
 is used.
