@@ -21,7 +21,7 @@ CROSSINGS := column:wake column:tail column:stability column:startup \
              current_control:gating_share
 CROSSING_SEEDS := 10
 
-.PHONY: all convert check test signoff layout figures plots flow crossings full_scale_seeds clean
+.PHONY: all convert check test signoff layout figures plots flow crossings full_scale_seeds window_seeds clean
 
 all: $(COSIM) $(LOGIC_TB)
 
@@ -100,14 +100,24 @@ crossings: all layout
 	    cat build/crossings/last.txt | tee -a build/crossings/rows.txt; \
 	done
 
-# Full-scale deck over 20 mismatch seeds at ss_cold, tt and ff_hot, outside
-# CI (45 minutes on two cores). Every seed's figure is printed, missed ones too.
+# Full-scale decks over 20 mismatch seeds at ss_cold, tt and ff_hot, outside
+# CI: the codes (45 minutes on two cores) and the window near full scale
+# (12 minutes on eight). Every seed's figure is printed, missed ones too.
+SWEEP_JOBS ?= 2
+
 full_scale_seeds: all layout
 	@mkdir -p build/sweeps
-	-$(SIGNOFF) sim sweeps/column.toml full_scale --corner ss_cold,tt,ff_hot -j 2 \
+	-$(SIGNOFF) sim sweeps/column.toml full_scale --corner ss_cold,tt,ff_hot -j $(SWEEP_JOBS) \
 	    --out build/sweeps/full_scale > build/sweeps/full_scale.log 2>&1
 	@grep -E "^(row |full_scale )" build/sweeps/full_scale.log
 	@grep "^full_scale_seeds," build/sweeps/full_scale/spec/values.csv
+
+window_seeds: all layout
+	@mkdir -p build/sweeps
+	-$(SIGNOFF) sim sweeps/column.toml window_full_scale --corner ss_cold,tt,ff_hot -j $(SWEEP_JOBS) \
+	    --out build/sweeps/window_full_scale > build/sweeps/window_full_scale.log 2>&1
+	@grep -E "^(row |window_full_scale )" build/sweeps/window_full_scale.log
+	@grep "^window_full_scale_seeds," build/sweeps/window_full_scale/spec/values.csv
 
 # Every configuration, whole; SIGNOFF FAIL and ERROR exit non-zero. The
 # configurations run at once, so that the preamp's and the current
