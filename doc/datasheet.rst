@@ -69,7 +69,8 @@ Pin             Direction  Function
 ==============  =========  ==================================================
 vdd, vss        supply     analog supply, 1.7 to 1.9 V
 vddd            supply     logic supply of the switch buffers
-col             in         pixel column line
+col             in         pixel column line, reset to about 0.76 V or
+                           above (section 3)
 ramp            in         global ramp, 0.5 mV a clock falling
 pd              in         power-down, from column_ctrl's pd: high
                            between rows, in skipped rows and in a
@@ -123,6 +124,16 @@ where stated. The figures come from the CI run on commit 0a1a6c3, on the
 extracted preamp and current control with the second stage and the
 column load as schematics.
 
+The figures hold for a column line that the pixel resets to about 0.76 V
+or above at ss_cold, as the bench pixel does with its reset gate driven
+to 3.0 V. Its column line resets to 0.76 to 0.77 V at ss_cold, 0.88 V at
+tt and 1.00 V at ff_hot (full-scale bench, design notes 4.2, and the
+window deck near full scale). A pixel that resets the column line lower,
+such as a 4T pixel with its reset gate at vdd, has been seen to fail the
+first row after power-down at the slow corner when hot: the reset
+conversion does not flip within its 128 clocks and the codes read high.
+No bench of the project runs such a pixel.
+
 ================================  ==============  ===============  =========  ==========
 Parameter                         Limit           Worst            Corner     Netlist
 ================================  ==============  ===============  =========  ==========
@@ -136,7 +147,7 @@ Window near 900 LSB               32 to 96 clk    88.6 clk         ff_hot     ex
 Main tail 100 ns after ungating   within 2%       -0.05%           tt         extracted
 Main output dip after ungating    10 clk max      0                all        extracted
 Gated share of main channel       10% max         1.76%            ss_cold    extracted
-Wake to ready for auto-zero       1 us max        0.983 us         ss_cold    extracted
+Wake, bias currents within 2%     1 us max        0.983 us         ss_cold    extracted
 Wake margin                       0.9 us max      0.983 us (MISS)  ss_cold    extracted
 Wake at ss, 1.9 V, -20 C          1 us max        0.930 us         ss         extracted
 Start-up from a 1 us ramp         5 us max        2.90 us          ss_cold    extracted
@@ -189,12 +200,14 @@ through a coupling of 0.80 to 0.84, so the 32 to 33 mV at the gates reads
 
 At TM=10 the code gives the window in LSB clocks on 7 bits, saturating at
 127. A replica that is already tripped at the first clock of the signal
-ramp reports 0, which no healthy replica gives. Because the replica's
-threshold lies up to 22 LSB above the ramp top, a pixel step of less than
-that also reads 0. A production screen on the window report therefore
-needs pixel steps of 40 LSB or more, and reads a stuck or dead replica as
-0 or 127. The report is written at the main flip, or at the ramp end
-when the main never flips, so it is read after the row. On transistors
+ramp reports 0, which no healthy replica gives. A pixel step too small
+for the replica to release before the signal ramp also reads 0, and at
+tt steps of 40 LSB and somewhat more have been seen to read 0. A
+production screen on the window report therefore uses a pixel step like
+the 160 LSB of the report row, where the report is within 2 clocks of
+the window, and reads a stuck or dead replica as 0 or 127. The report is
+written at the main flip, or at the ramp end when the main never flips,
+so it is read after the row. On transistors
 with the real logic at tt, a dark column reports 0 and the report of a
 column at 160 LSB is 0.47 clocks under the window measured on its
 comparator outputs.
@@ -276,11 +289,12 @@ ungating at every corner, as the following plot shows.
 
 .. image:: figures/tail_recovery.png
 
-After power-down the bias currents are ready for auto-zero within 0.964,
-0.983 and 0.903 us at tt, ss_cold and ff_hot, and within 0.930 us at ss,
-1.9 V, -20 C. The reference, the sampled tails and the column load are
-in their bands by 0.904 us, and the reference is within 0.03% of its
-final current when sampling ends. The last to settle is the second-stage
+After power-down each bias current is within 2% of its final value, with
+the tail and load gates as sampled, within 0.964, 0.983 and 0.903 us at
+tt, ss_cold and ff_hot, and within 0.930 us at ss, 1.9 V, -20 C. The vx
+and vxs rails are not part of this figure. The reference, the sampled
+tails and the column load are within 2% by 0.904 us, and the reference
+is within 0.03% of its final current when sampling ends. The last to settle is the second-stage
 load line, kicked when the second stages switch near 1 us, as the
 following plot shows (section 11).
 
@@ -325,8 +339,12 @@ pd              column_ctrl  out        the column's power-down, pd_row or (lr
                                         and not lead), to the column's pd pin
 ==============  ===========  =========  ==========================================
 
-A change of lr takes effect at the next row's first clock, also when it
-is requested in mid-row, and lr_row follows lr while row_timer is idle.
+row_timer takes lr at each row's first clock and follows it while idle,
+so a change of lr in mid-row reaches lr_row when row_timer goes idle
+after that row, or at the next row's first clock when rows run back to
+back. A follower's code output switches to its lead's code as soon as
+lr_row rises, and at once when lr rises while row_timer is idle. The
+codes of the last full-mode row are therefore read before lr is raised.
 The rows run as given in the following table.
 
 ==============================  ==================  ==================  ==============

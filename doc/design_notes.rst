@@ -793,10 +793,11 @@ take their level at the ramp top from their crossing.
 
 At TM=10 the code gives the window in LSB clocks on 7 bits. A replica
 that is already tripped at the first clock of the signal ramp now
-reports 0, which no healthy replica gives (32 to 96 clocks). The replica's
-threshold lies up to 11 mV (22 LSB) above the ramp top at ff_hot (offset
-42.9 mV against the 32 mV step), so a pixel step below that reads 0 as
-well. The screen holds for pixel steps of 40 LSB or more.
+reports 0, which no healthy replica gives (32 to 96 clocks). A pixel
+step too small for the replica to release before the signal ramp reads 0
+as well, and at tt steps of 40 LSB and somewhat more have been seen to
+read 0. The screen therefore uses a step like the 160 LSB of the report
+row.
 
 benches/window_report.spice converts one row of three columns on
 transistors with the real logic (d_cosim) at TM=10: a dark one and two

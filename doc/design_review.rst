@@ -221,8 +221,8 @@ found are listed in the following table, with the second reading's cases
        healthy one.
      - medium
      - The report gives the reserved value 0 when the replica is tripped
-       at the first signal clock, and the screen is stated for pixel
-       steps of 40 LSB or more (design notes 8.3).
+       at the first signal clock, and the screen uses a pixel step like
+       the 160 LSB of the report row (design notes 8.3).
      - logic bench (dark replica cases); own rows window_report_dark
        and window_report_agreement on transistors
 
@@ -370,3 +370,10 @@ cases found and their fixes are listed in the following table.
      - high
      - make convert builds the layouts itself.
      - .ci/run runs make convert on a clean clone of the commit
+   * - 33
+     - The datasheet omitted the column-line level its figures assume and
+       the wake's band, gave a false step for the window screen and
+       overstated when an lr change acts.
+     - low
+     - Datasheet sections 2, 3, 4, 8 and 10 state them.
+     - none; text only

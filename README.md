@@ -82,7 +82,7 @@ so. The datasheet (doc/datasheet.rst) gives the same table with its plots.
 | gating, gated minus ungated code (LSB) | within 1 | 0 | | | met |
 | window, 20 seeds a corner (clocks) | 32 to 96 | 73.7 to 83.6 | 70.8 to 80.4 | 84.4 to 91.0 | met |
 | tail_settling (%) | within 2 | -0.05 | +0.05 | -0.01 | met |
-| wake (us) | at most 1 | 0.964 | 0.983 | 0.903 | met |
+| wake, each bias current within 2% of final with the tail and load gates as sampled, vx and vxs not included (us) | at most 1 | 0.964 | 0.983 | 0.903 | met |
 | startup, 1 us supply ramp (us) | at most 5 | 1.25 | 2.90 | 1.24 | met |
 | stability, every loop (deg) | at least 60 | 100.9 | 94.7 | 102.7 | met |
 | noise, after double sampling, .noise estimate (uV) | at most 300 | 126.6 at 27 C, 132.7 at 85 C | | | met; stretch 150 met |
