@@ -122,7 +122,8 @@ tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, passives high) and ff_hot
 (ff, 1.9 V, 85 C, passives low), and over 20 mismatch seeds a corner
 where stated. The figures come from the CI run on commit 0a1a6c3, on the
 extracted preamp and current control with the second stage and the
-column load as schematics.
+column load as schematics. The three rows of the window near full scale
+come from make window_seeds on commit b6f6af0, which CI does not run.
 
 The figures hold for a column line that the pixel resets to about 0.76 V
 or above at ss_cold, as the bench pixel does with its reset gate driven
@@ -143,7 +144,9 @@ Code error, dark, 9 to 26 LSB     within 2 LSB    -1.23 LSB        ff_hot     ex
 Gated minus ungated code          within 1 LSB    0                tt         extracted
 Prediction window, 20 seeds       32 to 96 clk    91.0 clk         ff_hot     extracted
 Window margin, 20 seeds           38 to 90 clk    91.0 clk (MISS)  ff_hot     extracted
-Window near 900 LSB               32 to 96 clk    88.6 clk         ff_hot     extracted
+Window near 950 to 1000 LSB       32 to 96 clk    89.5 clk         ff_hot     extracted
+Window near full scale, 20 seeds  32 to 96 clk    93.3 clk         ff_hot     extracted
+Its margin, 20 seeds              38 to 90 clk    93.3 clk (MISS)  ff_hot     extracted
 Main tail 100 ns after ungating   within 2%       -0.05%           tt         extracted
 Main output dip after ungating    10 clk max      0                all        extracted
 Gated share of main channel       10% max         1.76%            ss_cold    extracted
@@ -190,7 +193,10 @@ The code error against the ideal code is shown in the following plot.
 ==================================
 
 The replica flips 70 to 91 LSB clocks before the main preamp over every
-corner and seed, as shown in the following plot. The window is its
+corner and seed at a 160 LSB step, as shown in the following plot, and
+72.5 to 93.3 clocks at steps of 950 to 1000 LSB (make window_seeds on
+commit b6f6af0). The window grows with the step: at ff_hot without
+mismatch it reads 87.0 clocks at 172 LSB and 89.5 at 952 LSB. The window is its
 offset at 2:1 (37 to 43 mV, section 5) in LSB, plus the difference of the
 two flip delays. The ramp and the column line reach the pair's gates
 through a coupling of 0.80 to 0.84, so the 32 to 33 mV at the gates reads
@@ -403,9 +409,13 @@ figures come from the CI run on 0a1a6c3.
   ss_cold (0.983 us). The second-stage load line is kicked by 4 to 6%
   when the second stages switch as the preamp outputs drift after the
   precharge.
-- The prediction window at ff_hot reaches 91.0 clocks over 20 seeds, 5.0
-  clocks from its 96-clock limit and over the 90-clock margin. The
-  coupling of the input gates is 0.80 to 0.84, against 0.95 planned.
+- The prediction window at ff_hot reaches 91.0 clocks over 20 seeds at
+  160 LSB and 93.3 clocks at 950 LSB (make window_seeds on commit
+  b6f6af0), 2.7 clocks from its 96-clock limit and over the 90-clock
+  margin at both. Near full scale the pair's source-drain voltage falls
+  to about 0.18 V at ff_hot and the window grows with the step (design
+  notes 4.6). The coupling of the input gates is 0.80 to 0.84, against
+  0.95 planned.
 - The code near 1015 LSB at ff_hot reads +1.48 LSB without mismatch, and
   12 of 20 mismatch seeds there read +2.08 to +3.92 LSB in the run of
   design notes 10.2, made before the column's precharge driver was

@@ -311,6 +311,52 @@ clocks, and stands in signoff/pending. At ff_hot the seed spread
 (2.45 clocks) comes mostly from the main comparator's delay and offset in
 the column, not from the replica offset (0.77 mV).
 
+4.6 Window near full scale
+--------------------------
+
+At ff_hot the window grows with the column step. Without mismatch the
+window decks read 87.0 clocks at 172 LSB, 87.5 at 475 LSB, 88.6 at 862
+LSB and 90.3 at 983 LSB, and 20 seeds at 983 LSB read 87.3 to 95.6
+clocks, the widest on the seed with the largest step, 1046 LSB (signoff
+sim on commit 201e3d0). The window_full_scale deck now takes 2.6 fC, a
+step of 952 to 995 LSB, and make window_seeds runs it over 20 seeds a
+corner outside CI: 75.6 to 85.2 clocks at tt, 72.5 to 81.8 at ss_cold and
+86.7 to 93.3 at ff_hot on commit b6f6af0. The limit of 32 to 96 holds for
+these seeds, and the own margin row window_full_scale_margin (38 to 90)
+misses at ff_hot in 12 of 20 seeds.
+
+Holding the main tail ungated moved the window by under 1 clock, so the
+gating is not the cause. Auto-zero sets the pair's gates to its drains,
+so at a full-scale flip the pair keeps a source-drain voltage of its VSG
+less the gates' fall, c x 0.5 V, about 0.18 V at ff_hot. In the offsets
+deck with both pins lowered by 0.5 V after auto-zero (extracted core,
+ff_hot) the replica's offset rose by 1.35 mV and the main's fell by 0.86
+mV, 4.4 clocks together; lowered by 0.4 V, by 0.44 and 0.16 mV.
+
+A narrower pair has the larger VSG. Screened in the offsets deck at
+ff_hot on the schematic: W 50 to 90 at L 0.4 in fingers of 2.5, 5 and
+10 um, and 75/0.5. Fingers of 2.5 um fall in a model bin with a steeper
+subthreshold slope, 37.2 mV of offset at the gates at 75/0.4 against
+34.9 mV in 5 um fingers, which takes back the gain in coupling. The pair
+at 70/0.4 in 14 fingers of 5 um was drawn (halves of seven fingers in the
+same quad and ring; DRC, LVS and the preamp's rows met, replica offset
+34.8 to 42.1 mV). On the schematic it raised c from 0.82 to 0.90 and
+halved the two offsets' movement with the pins 0.5 V lower. On the extracted core the window read
+80.1 to 87.9 clocks at ff_hot over 20 seeds at 160 LSB (91.0 before) and
+81.5 to 89.8 near full scale (93.3 before), and the wake 0.966 us at
+ss_cold (0.983 us before).
+
+The CI run on commit 9038499 then failed the start-up row at ff_hot, 7.37
+us against 5 us (1.24 us before). In the start-up bench the preamps sit
+in auto-zero with their outputs at the second stage's trip point. With
+the narrower pair the main comparator resolved only at 7.37 us, and its
+latch dipped the supply by about 1 mV through the bench's 10 ohm, so the
+tail probes read 2.1% low for about 0.3 ns, outside the 2% band. With
+the 150/0.4 pair the same comparator flips between 2 and 3 us. The
+narrower pair was therefore left out, and the pair is at 150/0.4. The
+comparator's late resolution in that bench, and how far the tail lines
+are kicked when it flips, were not studied further.
+
 5 Noise
 =======
 

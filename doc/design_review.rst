@@ -377,3 +377,10 @@ cases found and their fixes are listed in the following table.
      - low
      - Datasheet sections 2, 3, 4, 8 and 10 state them.
      - none; text only
+   * - 34
+     - No bench held the window near full scale over mismatch, where it
+       is widest: 93.3 clocks at ff_hot, 950 LSB.
+     - high
+     - Own rows over 20 seeds outside CI; a narrower pair met the margin
+       but broke start-up and was dropped (design notes 4.6).
+     - make window_seeds; window_full_scale_seeds and _margin rows

@@ -90,7 +90,9 @@ so. The datasheet (doc/datasheet.rst) gives the same table with its plots.
 | pd_current (nA) | at most 50 | | | 1.42 | met |
 | tail_headroom, own row (V) | at least 0.15 | 0.254 | 0.206 | 0.296 | met |
 | full_scale near 1015 LSB, read after the ramp end, own row (LSB) | within 2 | +1.14 | +0.89 | +1.48 | met |
-| window_full_scale, window near 900 LSB, own row (clocks) | 32 to 96 | 80.9 | 76.8 | 88.6 | met |
+| window_full_scale, window at 950 to 1000 LSB, own row (clocks) | 32 to 96 | 81.0 | 77.0 | 89.5 | met |
+| window_full_scale_seeds, the same over 20 seeds a corner, own row outside CI (clocks) | 32 to 96 | 75.6 to 85.2 | 72.5 to 81.8 | 86.7 to 93.3 | met |
+| window_full_scale_margin, the same held to 38 to 90, own row outside CI (clocks) | 38 to 90 | 75.6 to 85.2 | 72.5 to 81.8 | 86.7 to 93.3 | missed at ff_hot, open |
 | az_from_power_down, own row (mV) | within 5 | +0.04 | +1.15 | +0.04 | met |
 | dark_codes, 9 to 25 LSB, own row (LSB) | within 2 | -1.10 to 0.00 | -0.95 to -0.02 | -1.23 to -0.03 | met |
 | replica_chatter, releases in the ramp holds, own row | at most 0 | 0 | 0 | 0 | met |
@@ -136,8 +138,11 @@ loads. The noise figure is an estimate from .noise, input-referred after
 double sampling, because ngspice has no periodic noise analysis. Two own
 rows that hold margins inside the specification's limits are missed: the
 wake is 0.964 and 0.983 us at tt and ss_cold against 0.9 us, and 2 of
-the 20 ff_hot window seeds read 90.2 and 91.0 clocks against 90.
-signoff/pending gives their figures and the attempts made. The runs at
+the 20 ff_hot window seeds read 90.2 and 91.0 clocks against 90. Near
+full scale (`make window_seeds`, outside CI, on commit b6f6af0) 12 of
+the 20 ff_hot seeds read 90.26 to 93.34 clocks against the same 90, inside
+the specification's 96. signoff/pending gives their figures and the
+attempts made. The runs at
 the crossings of the ranges (`make crossings`) and the full-scale run
 over 20 seeds (`make full_scale_seeds`) are tabulated in the design
 notes. They were made before the column's precharge driver took the
@@ -168,6 +173,7 @@ codes as a table.
     make check      # pytest, then signoff run on signoff/*.toml
     make crossings  # short benches, the codes and the window at the range crossings, outside CI
     make full_scale_seeds  # full-scale deck over 20 seeds a corner, outside CI
+    make window_seeds      # window near full scale over 20 seeds a corner, outside CI
     make flow       # row_timer and column_ctrl through ORFS on sky130hd
 
 .ci/run installs the Python packages it uses (numpy, scipy, pytest), runs
