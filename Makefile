@@ -105,19 +105,21 @@ crossings: all layout
 # (12 minutes on eight). Every seed's figure is printed, missed ones too.
 SWEEP_JOBS ?= 2
 
-full_scale_seeds: all layout
+# $(call seeds,BENCH,ROW): BENCH over the sweep's seeds and corners, its
+# printed rows and every seed's figure of ROW
+define seeds
 	@mkdir -p build/sweeps
-	-$(SIGNOFF) sim sweeps/column.toml full_scale --corner ss_cold,tt,ff_hot -j $(SWEEP_JOBS) \
-	    --out build/sweeps/full_scale > build/sweeps/full_scale.log 2>&1
-	@grep -E "^(row |full_scale )" build/sweeps/full_scale.log
-	@grep "^full_scale_seeds," build/sweeps/full_scale/spec/values.csv
+	-$(SIGNOFF) sim sweeps/column.toml $(1) --corner ss_cold,tt,ff_hot -j $(SWEEP_JOBS) \
+	    --out build/sweeps/$(1) > build/sweeps/$(1).log 2>&1
+	@grep -E "^(row |$(1) )" build/sweeps/$(1).log
+	@grep "^$(2)," build/sweeps/$(1)/spec/values.csv
+endef
+
+full_scale_seeds: all layout
+	$(call seeds,full_scale,full_scale_seeds)
 
 window_seeds: all layout
-	@mkdir -p build/sweeps
-	-$(SIGNOFF) sim sweeps/column.toml window_full_scale --corner ss_cold,tt,ff_hot -j $(SWEEP_JOBS) \
-	    --out build/sweeps/window_full_scale > build/sweeps/window_full_scale.log 2>&1
-	@grep -E "^(row |window_full_scale )" build/sweeps/window_full_scale.log
-	@grep "^window_full_scale_seeds," build/sweeps/window_full_scale/spec/values.csv
+	$(call seeds,window_full_scale,window_full_scale_seeds)
 
 # Every configuration, whole; SIGNOFF FAIL and ERROR exit non-zero. The
 # configurations run at once, so that the preamp's and the current
