@@ -129,11 +129,12 @@ The figures hold for a column line that the pixel resets to about 0.76 V
 or above at ss_cold, as the bench pixel does with its reset gate driven
 to 3.0 V. Its column line resets to 0.76 to 0.77 V at ss_cold, 0.88 V at
 tt and 1.00 V at ff_hot (full-scale bench, design notes 4.2, and the
-window deck near full scale). A pixel that resets the column line lower,
-such as a 4T pixel with its reset gate at vdd, has been seen to fail the
-first row after power-down at the slow corner when hot: the reset
-conversion does not flip within its 128 clocks and the codes read high.
-No bench of the project runs such a pixel.
+window deck near full scale in make window_seeds on commit b6f6af0). A
+pixel that resets the column line lower, such as a 4T pixel with its
+reset gate at vdd, has been seen to fail the first row after power-down
+at the slow corner when hot: the reset conversion does not flip within
+its 128 clocks and the codes read high. No bench of the project runs
+such a pixel.
 
 ================================  ==============  ===============  =========  ==========
 Parameter                         Limit           Worst            Corner     Netlist
