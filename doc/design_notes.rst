@@ -1039,9 +1039,9 @@ than the run now fails the measurement.
 ---------------------------
 
 window.spice is a shared body (window_body.spice) with two thin decks,
-at 0.44 fC and at 2.31 fC. The own row window_full_scale reads 80.9, 76.8
-and 88.6 clocks at tt, ss_cold and ff_hot at column steps of about 470,
-450 and 430 mV (CI run on b91254f).
+at 0.44 fC and at 2.6 fC. The own row window_full_scale reads 81.0, 77.0
+and 89.5 clocks at tt, ss_cold and ff_hot at column steps of 985, 995 and
+952 LSB (make window_seeds on commit b6f6af0).
 
 10.6 Model bench on a stuck converter
 -------------------------------------

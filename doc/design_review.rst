@@ -318,7 +318,7 @@ cases found and their fixes are listed in the following table.
        the coupling, and the replica offset row is held to 25 to 43 mV
        (design notes 4.5).
      - window row, 20 seeds a corner; own rows window_margin (38 to 90
-       clocks, 20 seeds) and window_full_scale (near 900 LSB); preamp
+       clocks, 20 seeds) and window_full_scale (950 to 1000 LSB); preamp
        replica_offset row
    * - 27
      - The start-up bench judged each probe against its own average at
