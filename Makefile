@@ -102,7 +102,8 @@ crossings: all layout
 
 # Full-scale decks over 20 mismatch seeds at ss_cold, tt and ff_hot, outside
 # CI: the codes (45 minutes on two cores) and the window near full scale
-# (12 minutes on eight). Every seed's figure is printed, missed ones too.
+# (9 minutes with SWEEP_JOBS=8 on eight cores). Every seed's figure is
+# printed, missed ones too.
 SWEEP_JOBS ?= 2
 
 # $(call seeds,BENCH,ROW): BENCH over the sweep's seeds and corners, its

@@ -197,9 +197,9 @@ The replica flips 70 to 91 LSB clocks before the main preamp over every
 corner and seed at a 160 LSB step, as shown in the following plot, and
 72.5 to 93.3 clocks at steps of 950 to 1000 LSB (make window_seeds on
 commit b6f6af0). The window grows with the step: at ff_hot without
-mismatch it reads 87.0 clocks at 172 LSB and 89.5 at 952 LSB. The window is its
-offset at 2:1 (37 to 43 mV, section 5) in LSB, plus the difference of the
-two flip delays. The ramp and the column line reach the pair's gates
+mismatch it reads 87.0 clocks at 172 LSB and 89.5 at 952 LSB (design
+notes 4.6). The window is its offset at 2:1 (37 to 43 mV, section 5) in
+LSB, plus the difference of the two flip delays. The ramp and the column line reach the pair's gates
 through a coupling of 0.80 to 0.84, so the 32 to 33 mV at the gates reads
 38.5 to 40.8 mV at the pins.
 
@@ -301,9 +301,9 @@ the tail and load gates as sampled, within 0.964, 0.983 and 0.903 us at
 tt, ss_cold and ff_hot, and within 0.930 us at ss, 1.9 V, -20 C. The vx
 and vxs rails are not part of this figure. The reference, the sampled
 tails and the column load are within 2% by 0.904 us, and the reference
-is within 0.03% of its final current when sampling ends. The last to settle is the second-stage
-load line, kicked when the second stages switch near 1 us, as the
-following plot shows (section 11).
+is within 0.03% of its final current when sampling ends. The last to
+settle is the second-stage load line, kicked when the second stages
+switch near 1 us, as the following plot shows (section 11).
 
 .. image:: figures/wake.png
 
