@@ -9,16 +9,25 @@
 * tail copies the current-control diode, 1 uA
 XMT   cs    vtail vdd   vdd   sky130_fd_pr__pfet_01v8 w=4   l=2   as=1.16  ad=1.16  ps=8.58  pd=8.58
 
-* W/L 375 keeps the pair in deep weak inversion, so the 2:1 offset is n*UT*ln2
-* L 0.4 rather than 0.5 cuts each gate from 185 to 157 fF at ff_hot, which
-* the couplings divide against, at the same offset at the gates. A shorter
-* pair loses VSG, which is the headroom of the output-side device at a
-* full-scale flip, and L 0.35 put that flip 1.5 LSB late at ff_hot.
-* n-well on the common source lowers VSG by the body effect
-* drawn as two halves of 15 fingers in a common-centroid quad, each half
-* ending on a drain stripe, so 16 drain and 15 source stripes of 0.29 um
-XM1   diode g1    cs    cs    sky130_fd_pr__pfet_01v8 w=150 l=0.4 nf=30 as=21.75 ad=23.2 ps=158.7 pd=169.3
-XM2   out   g2    cs    cs    sky130_fd_pr__pfet_01v8 w=150 l=0.4 nf=30 as=21.75 ad=23.2 ps=158.7 pd=169.3
+* W/L 175 in 5 um fingers. Auto-zero sets the gates to the drains, so at a
+* full-scale flip the pair keeps a source-drain voltage of its VSG less the
+* gates' fall with the column line, c x 0.5 V. At W 150 that left about
+* 0.18 V at ff_hot: near full scale the replica's offset rose and the main's
+* fell, and the window grew by 3.2 clocks from 172 to 983 LSB. At W 70 VSG is
+* higher by n UT ln(150/70), about 35 mV, the two offsets move half as far,
+* and the smaller gates raise c from 0.82 to 0.90 (offsets deck, schematic,
+* ff_hot). Fingers of 2.5 um fall in a model bin with a steeper subthreshold
+* slope, 37 mV of offset at the gates against 35 mV at 5 um, so the fingers
+* stay 5 um wide.
+* L 0.4 rather than 0.5 cuts the gate capacitance that the couplings divide
+* against, at the same offset at the gates. A shorter pair loses VSG, and
+* L 0.35 put the full-scale flip 1.5 LSB late at ff_hot.
+* n-well on the common source lowers VSG by the body effect, for tail headroom
+* at ss_cold
+* drawn as two halves of 7 fingers in a common-centroid quad, each half
+* ending on a drain stripe, so 8 drain and 7 source stripes of 0.29 um
+XM1   diode g1    cs    cs    sky130_fd_pr__pfet_01v8 w=70  l=0.4 nf=14 as=10.15 ad=11.6  ps=74.06 pd=84.64
+XM2   out   g2    cs    cs    sky130_fd_pr__pfet_01v8 w=70  l=0.4 nf=14 as=10.15 ad=11.6  ps=74.06 pd=84.64
 
 * ---------------------------------------------------------------------------
 * Mirror on vx with switched second leg

@@ -14,8 +14,15 @@ startup: bias start-up from a 1 us and a 10 us supply ramp
 * ---------------------------------------------------------------------------
 * Current control with its column loads
 * ---------------------------------------------------------------------------
-* pd and the gates low, sample and az tied high on the ramping supply, so
-* that the tails are sampled all the time and the preamps sit in auto-zero.
+* pd and the gates low, and sample tied high on the ramping supply, so that
+* the tails are sampled all the time.
+* az is high for the operating point, which sets the preamps' gates, and low
+* in the transient, so the preamps compare the ramp's and the pixel's shares
+* of the supply and each comparator holds a decided output. Held in
+* auto-zero, a second stage sits at its trip point, where in a noiseless run
+* its latch hangs for microseconds and flips at a time set by numerical error
+* (7.4 us at ff_hot in one run, never within 20 us in the same run with more
+* vectors saved). The logic holds az for 1 us a row, and noise resolves it.
 * Copies of the tail devices and second-stage loads read each line at a
 * drain 0.25 V under the supply and at half the supply.
 .subckt loaded_bias vdd
@@ -23,7 +30,8 @@ Rpd    pd        0   1k
 Rgm    gate_main 0   1k
 Rgr    gate_rep  0   1k
 Rsm    sample    vdd 1k
-Raz    az        vdd 1k
+Vaz    az_s      0   dc {vdd} pwl(0 0 1 0)
+Raz    az_s      az  1k
 Rpre   precharge 0   1k
 Rskew  skew      0   1k
 

@@ -59,11 +59,11 @@ proc pin {name layer x y} {
 # Device cells
 # ---------------------------------------------------------------------------
 # Cells are centred on their gate or ring. A pair half holds one dummy
-# finger and fifteen fingers of one input device.
+# finger and seven fingers of one input device.
 set pfet sky130_fd_pr__pfet_01v8
 set nfet sky130_fd_pr__nfet_01v8
 
-device preamp_pair_half  $pfet {w 5 l 0.4 nf 16 guard 0}
+device preamp_pair_half  $pfet {w 5 l 0.4 nf 8 guard 0}
 device preamp_mirror_row $nfet {w 5 l 1 nf 3 guard 0}
 device preamp_mirror_end $nfet {w 5 l 1 nf 1 guard 0}
 device preamp_tail       $pfet {w 4 l 2 viagt 100}
@@ -106,13 +106,15 @@ set y_bottom   -23.0
 # Input pair
 # ---------------------------------------------------------------------------
 # Rows hold A B over B A, A being XM1 (g1, diode) and B XM2 (g2, out). The
-# dummies at the row ends have gate, source and drain on cs.
+# dummies at the row ends have gate, source and drain on cs. The ring keeps
+# the width it had for fifteen fingers a half, so the source track still
+# lands on it at +-14 um.
 set pitch 0.69
-set half  5.915
+set half  3.155
 set row   3.77
 
-proc stripe {side k} { expr {$side * $::half + ($k - 8) * $::pitch} }
-proc finger {side j} { expr {$side * $::half + ($j - 7.5) * $::pitch} }
+proc stripe {side k} { expr {$side * $::half + ($k - 4) * $::pitch} }
+proc finger {side j} { expr {$side * $::half + ($j - 3.5) * $::pitch} }
 
 place preamp_pair_ring 0 0
 foreach s {1 -1} {
@@ -129,15 +131,15 @@ foreach s {1 -1} {
     wire m2 1.0 -14.0 $y_source 14.0 $y_source
     via -14.0 $y_source 1 2
     via  14.0 $y_source 1 2
-    foreach k {0 1 3 5 7 9 11 13 15} {
+    foreach k {0 1 3 5 7} {
         via [stripe -1 $k] $y_source 1 2
-        via [stripe 1 [expr {16 - $k}]] $y_source 1 2
+        via [stripe 1 [expr {8 - $k}]] $y_source 1 2
     }
 
     # drains on a track split at the centre, each half out to its own side
-    foreach k {2 4 6 8 10 12 14 16} {
+    foreach k {2 4 6 8} {
         via [stripe -1 $k] $y_drain 1 2
-        via [stripe 1 [expr {16 - $k}]] $y_drain 1 2
+        via [stripe 1 [expr {8 - $k}]] $y_drain 1 2
     }
     set x_left  [expr {$s > 0 ? $x_diode_l : $x_out_l}]
     set x_right [expr {$s > 0 ? $x_out_r : $x_diode_r}]
@@ -149,13 +151,13 @@ foreach s {1 -1} {
     # gate buses on the inner pads
     set y1 [expr {$y_pad - 0.115}]
     set y2 [expr {$y_pad + 0.115}]
-    rect m1 [expr {[finger -1 1] - 0.23}] $y1 [expr {[finger -1 15] + 0.23}] $y2
-    rect m1 [expr {[finger 1 0] - 0.23}]  $y1 [expr {[finger 1 14] + 0.23}]  $y2
+    rect m1 [expr {[finger -1 1] - 0.23}] $y1 [expr {[finger -1 7] + 0.23}] $y2
+    rect m1 [expr {[finger 1 0] - 0.23}]  $y1 [expr {[finger 1 6] + 0.23}]  $y2
 
     # Outer gate pads widened to the metal1 area rule, which the pad of a
     # finger shorter than 0.5 um misses
     foreach side {-1 1} {
-        for {set j 0} {$j < 16} {incr j} {
+        for {set j 0} {$j < 8} {incr j} {
             set x [finger $side $j]
             rect m1 [expr {$x - 0.17}] [expr {$s * 6.46}] [expr {$x + 0.17}] [expr {$s * 6.72}]
         }
@@ -165,18 +167,18 @@ foreach s {1 -1} {
     set y_end [expr {$s * 1.27}]
     set y_far [expr {$y_pad - $s * 0.115}]
     rect m1 [expr {[stripe -1 0] - 0.115}] $y_far [expr {[finger -1 0] + 0.04}] $y_end
-    rect m1 [expr {[finger 1 15] - 0.04}]  $y_far [expr {[stripe 1 16] + 0.115}] $y_end
+    rect m1 [expr {[finger 1 7] - 0.04}]  $y_far [expr {[stripe 1 8] + 0.115}] $y_end
 }
 
 # Gate tracks between the rows. Each gate takes one short stub and one
 # long stub that crosses the other track, so g1 and g2 are wired alike.
 set y_t1  0.35
 set y_t2 -0.35
-wire m2 0.4 $x_g1 $y_t1 5.1 $y_t1
-wire m2 0.4 -5.1 $y_t2 $x_g2 $y_t2
+wire m2 0.4 $x_g1 $y_t1 2.2 $y_t1
+wire m2 0.4 -2.2 $y_t2 $x_g2 $y_t2
 via $x_g1 $y_t1 2 3
 via $x_g2 $y_t2 2 3
-foreach {x y_bus y_track} [list -8.3 0.95 $y_t1  5.1 -0.95 $y_t1  -5.1 -0.95 $y_t2  8.3 0.95 $y_t2] {
+foreach {x y_bus y_track} [list -4.6 0.95 $y_t1  2.2 -0.95 $y_t1  -2.2 -0.95 $y_t2  4.6 0.95 $y_t2] {
     wire m1 0.3 $x $y_bus $x $y_track
     via $x $y_track 1 2
 }
