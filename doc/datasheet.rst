@@ -22,7 +22,7 @@ listed in the following table.
 Block                     Contents                        Form
 ========================  ==============================  ======================
 col_load                  cascoded NMOS sink, 2 uA        schematic
-preamp (main, replica)    PMOS pair W/L 375 in weak       drawn, 3102 um2
+preamp (main, replica)    PMOS pair W/L 175 in weak       drawn, 3102 um2
                           inversion, 1 uA tail, skewed
                           mirror, output clamp
 current_control           constant-gm reference, tail     drawn, 15965 um2
@@ -69,7 +69,7 @@ Pin             Direction  Function
 ==============  =========  ==================================================
 vdd, vss        supply     analog supply, 1.7 to 1.9 V
 vddd            supply     logic supply of the switch buffers
-col             in         pixel column line, reset to about 0.76 V or
+col             in         pixel column line, reset to about 0.75 V or
                            above (section 3)
 ramp            in         global ramp, 0.5 mV a clock falling
 pd              in         power-down, from column_ctrl's pd: high
@@ -120,16 +120,18 @@ The following table gives every row of the specification and the
 project's own rows with its limit and its worst figure over the corners
 tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, passives high) and ff_hot
 (ff, 1.9 V, 85 C, passives low), and over 20 mismatch seeds a corner
-where stated. The figures come from the CI run on commit 0a1a6c3, on the
-extracted preamp and current control with the second stage and the
-column load as schematics. The three rows of the window near full scale
-come from make window_seeds on commit b6f6af0, which CI does not run.
+where stated. The figures come from make signoff on commit a7d96aa, on
+the extracted preamp and current control with the second stage and the
+column load as schematics. The rows near full scale over 20 seeds come
+from make window_seeds and make full_scale_seeds on the same commit,
+which CI does not run.
 
-The figures hold for a column line that the pixel resets to about 0.76 V
+The figures hold for a column line that the pixel resets to about 0.75 V
 or above at ss_cold, as the bench pixel does with its reset gate driven
-to 3.0 V. Its column line resets to 0.76 to 0.77 V at ss_cold, 0.88 V at
-tt and 1.00 V at ff_hot (full-scale bench, design notes 4.2, and the
-window deck near full scale in make window_seeds on commit b6f6af0). A
+to 3.0 V. Its column line resets to 0.77 V at ss_cold, 0.88 V at tt and
+1.00 V at ff_hot without mismatch (full-scale and window decks near full
+scale, design notes 4.2), and to 0.75 to 0.81 V at ss_cold over the 20
+seeds of make window_seeds on commit a7d96aa. A
 pixel that resets the column line lower, such as a 4T pixel with its
 reset gate at vdd, has been seen to fail the first row after power-down
 at the slow corner when hot: the reset conversion does not flip within
@@ -139,38 +141,39 @@ such a pixel.
 ================================  ==============  ===============  =========  ==========
 Parameter                         Limit           Worst            Corner     Netlist
 ================================  ==============  ===============  =========  ==========
-Code error, 96 to 224 LSB         within 2 LSB    +0.56 LSB        tt         extracted
-Code error near 1015 LSB          within 2 LSB    +1.48 LSB        ff_hot     extracted
-Code error, dark, 9 to 26 LSB     within 2 LSB    -1.23 LSB        ff_hot     extracted
+Code error, 96 to 224 LSB         within 2 LSB    +0.87 LSB        ff_hot     extracted
+Code error near 1015 LSB          within 2 LSB    +1.13 LSB        ss_cold    extracted
+Code error near 1015, 20 seeds    within 2 LSB    1023 LSB (MISS)  ss_cold    extracted
+Code error, dark, 9 to 26 LSB     within 2 LSB    -0.95 LSB        ss_cold    extracted
 Gated minus ungated code          within 1 LSB    0                tt         extracted
-Prediction window, 20 seeds       32 to 96 clk    91.0 clk         ff_hot     extracted
-Window margin, 20 seeds           38 to 90 clk    91.0 clk (MISS)  ff_hot     extracted
-Window near 950 to 1000 LSB       32 to 96 clk    89.5 clk         ff_hot     extracted
-Window near full scale, 20 seeds  32 to 96 clk    93.3 clk         ff_hot     extracted
-Its margin, 20 seeds              38 to 90 clk    93.3 clk (MISS)  ff_hot     extracted
-Main tail 100 ns after ungating   within 2%       -0.05%           tt         extracted
+Prediction window, 20 seeds       32 to 96 clk    87.9 clk         ff_hot     extracted
+Window margin, 20 seeds           38 to 90 clk    87.9 clk         ff_hot     extracted
+Window near 950 to 1000 LSB       32 to 96 clk    86.3 clk         ff_hot     extracted
+Window near full scale, 20 seeds  32 to 96 clk    89.8 clk         ff_hot     extracted
+Its margin, 20 seeds              38 to 90 clk    89.8 clk         ff_hot     extracted
+Main tail 100 ns after ungating   within 2%       -0.14%           ss_cold    extracted
 Main output dip after ungating    10 clk max      0                all        extracted
 Gated share of main channel       10% max         1.76%            ss_cold    extracted
-Wake, bias currents within 2%     1 us max        0.983 us         ss_cold    extracted
-Wake margin                       0.9 us max      0.983 us (MISS)  ss_cold    extracted
-Wake at ss, 1.9 V, -20 C          1 us max        0.930 us         ss         extracted
-Start-up from a 1 us ramp         5 us max        2.90 us          ss_cold    extracted
-Start-up after a 10 us ramp       5 us max        0.36 us          ss_cold    extracted
-Phase margin, every loop          60 deg min      94.7 deg         ss_cold    extracted
-vx and vxs settling               within 10 mV    5.6 mV           ss_cold    extracted
-Input-referred noise (estimate)   300 uV max      132.7 uV         tt, 85 C   extracted
-Noise, stretch goal               150 uV max      132.7 uV         tt, 85 C   extracted
-Analog power, all blocks on       25 uW max       23.67 uW         tt         extracted
-Power-down current                50 nA max       1.42 nA          ff_hot     extracted
-Tail headroom in auto-zero        0.15 V min      0.206 V          ss_cold    extracted
-Auto-zero from power-down         within 5 mV     +1.15 mV         ss_cold    extracted
+Wake, bias currents within 2%     1 us max        0.966 us         ss_cold    extracted
+Wake margin                       0.9 us max      0.966 us (MISS)  ss_cold    extracted
+Wake at ss, 1.9 V, -20 C          1 us max        0.923 us         ss         extracted
+Start-up from a 1 us ramp         5 us max        1.62 us          ss_cold    extracted
+Start-up after a 10 us ramp       5 us max        0.23 us          ss_cold    extracted
+Phase margin, every loop          60 deg min      95.0 deg         ss_cold    extracted
+vx and vxs settling               within 10 mV    4.7 mV           ss_cold    extracted
+Input-referred noise (estimate)   300 uV max      130.5 uV         tt, 85 C   extracted
+Noise, stretch goal               150 uV max      130.5 uV         tt, 85 C   extracted
+Analog power, all blocks on       25 uW max       23.63 uW         tt         extracted
+Power-down current                50 nA max       1.41 nA          ff_hot     extracted
+Tail headroom in auto-zero        0.15 V min      0.170 V          ss_cold    extracted
+Auto-zero from power-down         within 5 mV     -0.34 mV         ss_cold    extracted
 Replica releases at threshold     0               0                all        extracted
 DNL, full ramp                    within 0.5 LSB  -0.12 LSB        all        model
-INL, full ramp                    within 1 LSB    +0.57 LSB        ff_hot     model
-Model minus transistor window     within 4 clk    +0.40 clk        ff_hot     model
-LSB toggles cut at mid-scale      80% (stretch)   74.6%            ff_hot     model
+INL, full ramp                    within 1 LSB    +0.28 LSB        ff_hot     model
+Model minus transistor window     within 4 clk    +0.34 clk        ff_hot     model
+LSB toggles cut at mid-scale      80% (stretch)   75.2%            ff_hot     model
 TM=10 report, dark column         0               0                tt         extracted
-TM=10 report minus window, 160    within 2 clk    -0.47 clk        tt         extracted
+TM=10 report minus window, 160    within 2 clk    +0.08 clk        tt         extracted
 Logic bench failures              0               0                            logic
 Logic bench checks                100 min         1280                         logic
 Outputs unknown after reset       0               0                            logic
@@ -179,10 +182,10 @@ Low-resolution logic checks       400 min         478                          l
 Setup slack, slow and fast        0 ns min        8.65 ns          slow       flow
 Hold slack, slow and fast         0 ns min        0.130 ns         fast       flow
 Routing violations                0               0                            flow
-Gating saving, row at 512 LSB     10% min         12.3%            tt         extracted
-Low-resolution code change        within 1 LSB    -0.27 LSB        tt         extracted
+Gating saving, row at 512 LSB     10% min         12.4%            tt         extracted
+Low-resolution code change        within 1 LSB    +0.68 LSB        tt         extracted
 Follower minus lead code          0               0                tt         extracted
-Low-resolution power share        27% max         26.3%            tt         extracted
+Low-resolution power share        27% max         25.9%            tt         extracted
 Low-resolution LSB toggles        24 to 26%       25.0%            tt         model
 ================================  ==============  ===============  =========  ==========
 
@@ -193,15 +196,16 @@ The code error against the ideal code is shown in the following plot.
 4 Prediction window and its screen
 ==================================
 
-The replica flips 70 to 91 LSB clocks before the main preamp over every
-corner and seed at a 160 LSB step, as shown in the following plot, and
-72.5 to 93.3 clocks at steps of 950 to 1000 LSB (make window_seeds on
-commit b6f6af0). The window grows with the step: at ff_hot without
-mismatch it reads 87.0 clocks at 172 LSB and 89.5 at 952 LSB (design
-notes 4.6). The window is its offset at 2:1 (37 to 43 mV, section 5) in
-LSB, plus the difference of the two flip delays. The ramp and the column line reach the pair's gates
-through a coupling of 0.80 to 0.84, so the 32 to 33 mV at the gates reads
-38.5 to 40.8 mV at the pins.
+The replica flips 69.8 to 87.9 LSB clocks before the main preamp over
+every corner and seed at a 160 LSB step (make signoff on commit
+a7d96aa), as shown in the following plot, and 70.8 to 89.8 clocks at
+steps of 907 to 1019 LSB (make window_seeds on the same commit). The
+window is its offset at 2:1 (35 to 42 mV, section 5) in LSB, plus the
+difference of the two flip delays. The ramp and the column line reach
+the pair's gates through a coupling of 0.89 to 0.91, so the 32 to 37 mV
+at the gates reads 35 to 42 mV at the pins. Near full scale the pair
+keeps less source-drain voltage and the window at ff_hot is about 2
+clocks wider than at 160 LSB (design notes 4.6).
 
 .. image:: figures/window.png
 
@@ -216,21 +220,22 @@ the window, and reads a stuck or dead replica as 0 or 127. The report is
 written at the main flip, or at the ramp end when the main never flips,
 so it is read after the row. On transistors
 with the real logic at tt, a dark column reports 0 and the report of a
-column at 160 LSB is 0.47 clocks under the window measured on its
+column at 160 LSB is 0.08 clocks over the window measured on its
 comparator outputs.
 
 5 Offsets after auto-zero
 =========================
 
 The following table gives the offsets of the drawn preamp, input-referred
-at the pins, over 20 mismatch seeds at each corner (CI run on 0a1a6c3).
+at the pins, over 20 mismatch seeds at each corner (make signoff on
+commit a7d96aa).
 
 ==========  =====================  ====================
 Corner      Replica at 2:1 (mV)    Main residual (mV)
 ==========  =====================  ====================
-tt          37.1 to 40.5           -0.29 to -0.20
-ss_cold     36.8 to 40.4           -0.52 to -0.30
-ff_hot      39.3 to 42.4           -0.28 to -0.20
+tt          36.2 to 41.5           -0.21 to -0.14
+ss_cold     34.8 to 40.4           -0.48 to -0.26
+ff_hot      37.3 to 42.1           -0.20 to -0.15
 ==========  =====================  ====================
 
 6 Noise
@@ -241,8 +246,8 @@ analysis. The main comparator is held at its crossing with the auto-zero
 and sample switches open, its .noise output at the second-stage gain node
 is referred to the column line by the flat-band gain, and the spectrum is
 weighted by the double-sampling transfer (4 sin^2(pi f T) with T = 5 us).
-The pixel's own noise is excluded. The estimate is 126.6 uV rms at 27 C
-and 132.7 uV at 85 C, against 300 uV and the 150 uV stretch goal. A 43 fF
+The pixel's own noise is excluded. The estimate is 125.8 uV rms at 27 C
+and 130.5 uV at 85 C, against 300 uV and the 150 uV stretch goal. A 43 fF
 load on each second stage's gain node sets the noise band (365 kHz at the
 trip point). The density at the input and after double sampling is shown
 in the following plot.
@@ -258,29 +263,29 @@ on and gated figures are measured.
 =====================================  ============  ======================
 Phase                                  Current       Source
 =====================================  ============  ======================
-Power-down (ff_hot, 85 C)              1.42 nA       pd_current row
-All blocks on                          13.15 uA      power row (23.67 uW)
-Main preamp and second stage, on       2.42 uA       tail bench
-Same, gated                            1.4% of on    gated_share row
+Power-down (ff_hot, 85 C)              1.41 nA       pd_current row
+All blocks on                          13.13 uA      power row (23.63 uW)
+Main preamp and second stage, on       2.89 uA       tail bench
+Same, gated                            1.2% of on    gated_share row
 =====================================  ============  ======================
 
 The row-average power of one column over a full-mode row at a 512 LSB
 step, from power-down, is given in the following table (row_power deck
-at tt, CI run on 0a1a6c3, column load through the pixel included, switch
+at tt, make signoff on commit a7d96aa, column load through the pixel included, switch
 drivers on vddd not included).
 
 =====================================  ============  ======================
 Row at code 512                        Power         Energy a step
 =====================================  ============  ======================
-Gated (TM=00)                          20.04 uW      0.573 pJ
-Ungated (TM=01)                        22.84 uW      0.653 pJ
+Gated (TM=00)                          20.00 uW      0.572 pJ
+Ungated (TM=01)                        22.83 uW      0.652 pJ
 =====================================  ============  ======================
 
 The energy a step is the row's energy (power times the 29.26 us row)
 over 1024 codes. The main channel is gated for 510 clocks before the
 replica flip and, with the replica channel, for 562 clocks after the main
-flip, out of 1463, and saves 2.11 to 2.16 uA while gated. Gating thus
-saves 12.3% of the ungated row, against the 17.6% that the
+flip, out of 1463, and saves 2.11 to 2.18 uA while gated. Gating thus
+saves 12.4% of the ungated row, against the 17.6% that the
 replica-comparator paper reads, because the blocks it turns off carry
 about 17% of the row current. The column load (2 uA through the pixel),
 the current control and the wake (about 24.5 uA for 50 clocks, from a
@@ -297,10 +302,10 @@ ungating at every corner, as the following plot shows.
 .. image:: figures/tail_recovery.png
 
 After power-down each bias current is within 2% of its final value, with
-the tail and load gates as sampled, within 0.964, 0.983 and 0.903 us at
-tt, ss_cold and ff_hot, and within 0.930 us at ss, 1.9 V, -20 C. The vx
+the tail and load gates as sampled, within 0.946, 0.966 and 0.902 us at
+tt, ss_cold and ff_hot, and within 0.923 us at ss, 1.9 V, -20 C. The vx
 and vxs rails are not part of this figure. The reference, the sampled
-tails and the column load are within 2% by 0.904 us, and the reference
+tails and the column load are within 2% by 0.905 us, and the reference
 is within 0.03% of its final current when sampling ends. The last to
 settle is the second-stage load line, kicked when the second stages
 switch near 1 us, as the following plot shows (section 11).
@@ -373,8 +378,8 @@ precharge is a row control, each column masks it with its own pd, so a
 follower draws no precharge current.
 
 The average analog power of a pair in each mode at tt is given in the
-following table (low-resolution deck, four rows at a 512 LSB step, CI
-run on 0a1a6c3).
+following table (low-resolution deck, four rows at a 512 LSB step, make
+signoff on commit a7d96aa).
 Steady full-mode rows follow one another without a power-down, and in
 steady low-resolution mode every conversion wakes from the power-down of
 the skipped row before it.
@@ -382,67 +387,62 @@ the skipped row before it.
 =============================================  ============  ==========
 Pair, average over two rows                    Power         Share
 =============================================  ============  ==========
-Full mode, rows back to back                   39.31 uW      100%
-Low resolution, skipped and converting rows    10.36 uW      26.3%
+Full mode, rows back to back                   39.22 uW      100%
+Low resolution, skipped and converting rows    10.16 uW      25.9%
 =============================================  ============  ==========
 
 The share is at most 27% (the paper reads 2.7 of 9.8 mW). One conversion
-in four column-rows gives 25%, the wake from power-down adds 1.1 points
+in four column-rows gives 25%, the wake from power-down adds 0.7 points
 and the power-down rows 0.2 points. The first low-resolution rows after
-full mode, whose conversion needs no wake, read 25.0% of a full-mode row
-that starts from power-down. A follower draws 0.015 uW in
+full mode, whose conversion needs no wake, read 24.9% of a full-mode row
+that starts from power-down. A follower draws 0.014 uW in
 power-down. The pair's supply current over the four rows, averaged over
 each clock, is shown in the following plot.
 
 .. image:: figures/lr_supply.png
 
-A lead column's code error at a 512 LSB step is +0.19 LSB in full mode,
--0.08 LSB in the first low-resolution row and +0.09 LSB in the row after
+A lead column's code error at a 512 LSB step is +0.25 LSB in full mode,
++0.93 LSB in the first low-resolution row and +0.09 LSB in the row after
 a skipped row, and the follower repeats each of these codes exactly,
 from its latch to the end of the last row. The LSB counter of the pair toggles
 25.0% as often in low-resolution mode as in full mode (model). These
-figures come from the CI run on 0a1a6c3.
+figures come from make signoff on commit a7d96aa.
 
 11 Known limitations
 ====================
 
-- The wake meets 1 us but not the 0.9 us margin at tt (0.964 us) and
-  ss_cold (0.983 us). The second-stage load line is kicked by 4 to 6%
+- The wake meets 1 us but not the 0.9 us margin at tt (0.946 us) and
+  ss_cold (0.966 us). The second-stage load line is kicked by 4 to 6%
   when the second stages switch as the preamp outputs drift after the
   precharge.
-- The prediction window at ff_hot reaches 91.0 clocks over 20 seeds at
-  160 LSB and 93.3 clocks at 950 LSB (make window_seeds on commit
-  b6f6af0), 2.7 clocks from its 96-clock limit and over the 90-clock
-  margin at both. Near full scale the pair's source-drain voltage falls
-  to about 0.18 V at ff_hot and the window grows with the step (design
-  notes 4.6). The coupling of the input gates is 0.80 to 0.84, against
-  0.95 planned.
-- The code near 1015 LSB at ff_hot reads +1.48 LSB without mismatch, and
-  12 of 20 mismatch seeds there read +2.08 to +3.92 LSB in the run of
-  design notes 10.2, made before the column's precharge driver was
-  changed (section 10) and not repeated since.
-- At ff, 1.9 V, 85 C with passives high the reset conversion flips 118
-  clocks into its 128-clock ramp, 9 clocks from the saturation of the
+- The prediction window at ff_hot reaches 87.9 clocks over 20 seeds at
+  160 LSB and 89.8 clocks at 907 to 1019 LSB (make window_seeds on
+  commit a7d96aa), 6.2 clocks from its 96-clock limit and 0.2 clocks
+  inside the 90-clock margin. Near full scale the pair keeps less
+  source-drain voltage and the window grows with the step (design notes
+  4.6). The coupling of the input gates is 0.89 to 0.91, against 0.95
+  planned.
+- Near 1015 LSB the code reads +1.04 to +1.13 LSB without mismatch, but
+  over 20 seeds a corner (make full_scale_seeds on commit a7d96aa) 3 of
+  20 ff_hot seeds read +2.25 to +2.53 LSB, and at ss_cold one seed's
+  reset conversion never flips, because the main preamp's auto-zero
+  after the precharge ends over 32 mV from settled; that code saturates
+  at 1023 (design notes 10.2).
+- At ff, 1.9 V, 85 C with passives high the reset conversion flips 115
+  clocks into its 128-clock ramp, 13 clocks from the saturation of the
   reset count. The column line is still falling from the gate precharge
   when the precharge ends, and auto-zero has not finished lifting the
-  gates back (design notes 7.1). The codes there read +0.86 to +1.45
-  LSB (signoff sim of the codes deck on commit 56c09fd).
-- At ss, 1.9 V, -20 C the signoff command gives the codes row no value,
-  because the simulator's logic shim reports a 0.15 ns time reversal at
-  the first clock edge. The run completes and its log reads +0.74 to
-  +1.12 LSB (signoff sim of the codes deck on commit 56c09fd).
-- The LSB-counter toggle cut at mid-scale is 74.6 to 76.4%, short of the
-  80% stretch goal. The reset conversion, which is never gated, gives 132
-  of the 294 toggles of a gated row.
+  gates back (design notes 7.1). The codes there read -0.06 to +0.75
+  LSB (make crossings on commit a7d96aa).
+- The LSB-counter toggle cut at mid-scale is 75.2 to 76.3%, short of the
+  80% stretch goal. The reset conversion, which is never gated, gives over
+  40% of the toggles of a gated row (design notes 8.1).
 - The second stage and the column load are not drawn. The noise figure is
   an estimate from .noise.
-- The runs at the crossings of the ranges and the full-scale run over 20
-  seeds were made before the column's precharge driver took its own
-  power-down, and were not repeated.
 - The low-resolution mode and the gating saving are simulated at tt only,
   at one step of 512 LSB. A follower's sample and auto-zero switches
   still close in its rows, about 0.4 pC a row.
-- Gating saves 12.3% of a full-mode row, not the 17.6% of the
+- Gating saves 12.4% of a full-mode row, not the 17.6% of the
   replica-comparator paper, because the column load, the current control
   and the wake, which gating does not touch, draw most of the row's
   current.

@@ -11,7 +11,7 @@ and its fix. Figures name the bench and corner that gave them. Each comes
 from a `signoff sim` run of that bench on the schematic as it stood at that
 step, so figures before a fix can't be reproduced from later commits. The
 figures of the present design are those of the README, from the
-`signoff run` inside `.ci/run` on commit 0a1a6c3.
+`signoff run` of `make signoff` on commit a7d96aa.
 
 1 Logic in the benches
 ======================
@@ -347,15 +347,36 @@ halved the two offsets' movement with the pins 0.5 V lower. On the extracted cor
 ss_cold (0.983 us before).
 
 The CI run on commit 9038499 then failed the start-up row at ff_hot, 7.37
-us against 5 us (1.24 us before). In the start-up bench the preamps sit
-in auto-zero with their outputs at the second stage's trip point. With
-the narrower pair the main comparator resolved only at 7.37 us, and its
-latch dipped the supply by about 1 mV through the bench's 10 ohm, so the
-tail probes read 2.1% low for about 0.3 ns, outside the 2% band. With
-the 150/0.4 pair the same comparator flips between 2 and 3 us. The
-narrower pair was therefore left out, and the pair is at 150/0.4. The
-comparator's late resolution in that bench, and how far the tail lines
-are kicked when it flips, were not studied further.
+us against 5 us (1.24 us before), and the pair went back to 150/0.4 on
+commit b6f6af0. The start-up bench held az high, so both preamps sat in
+auto-zero with their outputs at the balance level, which is the second
+stage's trip point. At ff_hot the stage sat in its linear region (gain
+node 0.889 V, between vxs at 0.44 V and vdd), and the latch hung
+metastable: cmp_main rose from 0.1 mV at 2 us to 5.5 mV at 19.9 us, a
+growth with a time constant of about 3.5 us. In the CI run it snapped at
+7.37 us, its switching current dipped the supply by about 1 mV through
+the bench's 10 ohm, and the tail probes read 2.1% low for about 0.3 ns.
+The same deck with ten more vectors saved never flipped within 20 us and
+read 1.24 us, so the time was set by numerical error. In silicon noise
+resolves such a latch at once, and the logic holds az for 1 us a row.
+
+The start-up bench now holds az high only for its operating point, which
+sets the gates, and low in the transient, so the preamps compare the
+bench's ramp and pixel shares of the supply (0.55 and 0.50 of vdd) and
+both comparators hold a decided output from the ramp on. Start-up then
+reads 1.25, 1.62 and 1.24 us at tt, ss_cold and ff_hot with either pair
+(signoff sim of the startup deck on commit 4c12a68 and with the 70/0.4
+pair), and the planted swapped-kick fault is still caught.
+
+With the pair at 70/0.4 again (commit a7d96aa, make signoff and make
+window_seeds on it) the window reads 73.1 to 82.4 clocks at tt, 69.8 to
+77.5 at ss_cold and 80.1 to 87.9 at ff_hot over 20 seeds at 160 LSB, and
+74.8 to 83.7, 70.8 to 78.3 and 81.5 to 89.8 near full scale (steps of 907
+to 1019 LSB), inside 32 to 96 clocks and inside the 38 to 90 margin.
+Without mismatch window_full_scale reads 80.1, 75.0 and 86.3 clocks. The
+coupling reads 0.888 to 0.910 over the seeds, the replica offset 34.8 to
+42.1 mV, the wake 0.966 us at ss_cold (0.983 us before) and the tail
+headroom in auto-zero 0.170 V at ss_cold (0.206 V before, limit 0.15 V).
 
 5 Noise
 =======
@@ -744,6 +765,41 @@ of section 10.1 by three clocks and holds the main output's passage
 through the second stage's trip point. gated_share there (0.24%) is
 taken against that inflated current.
 
+7.2 Crossings with the pair at 70/0.4
+-------------------------------------
+
+`make crossings` ran again on commit a7d96aa, with the pair of section
+4.6, the precharge driver of section 11.2 and the start-up bench of section
+4.6. Every row met except wake_margin, as listed in the following table.
+
+====================  ===========  ===========  ============  ==============  ===============
+Row (unit)            ss_cold      ff_hot_low   ss_cold_high  ss_cold_rc_low  ff_hot_rc_high
+====================  ===========  ===========  ============  ==============  ===============
+wake (us)             0.966        0.903        0.923         0.907           0.903
+wake_margin (us)      MISS 0.966   MISS 0.903   MISS 0.923    MISS 0.907      MISS 0.903
+tail_settling (%)     -0.14        0.03         -0.09         -0.02           0.02
+gated_share (%)       1.76         0.19         1.33          2.40            1.30
+rail_settling (mV)    4.7          3.5          3.9           1.4             9.0
+stability (deg)       95.0         100.8        96.4          95.7            99.9
+tail_headroom (V)     0.170        0.243        0.178         0.169           0.256
+startup (us)          1.62         1.30         1.49          1.37            1.35
+startup, 10 us ramp   0.23         0.16         0.20          0.16            0.20
+az_from_pd (mV)       -0.34        -0.00        0.03          -0.15           -0.02
+pd_current (nA)       0.86         1.37         0.90          0.87            1.41
+codes (LSB)           -0.43..0.27  0.19..0.58   0.77..1.13    0.64..0.92      -0.06..0.75
+window, 10 seeds      70.8..77.2   77.2..83.4   70.8..77.5    72.5..79.5      79.1..86.3
+replica offset (mV)   37.51        39.12        37.56         38.45           38.70
+coupling c            0.910        0.900        0.910         0.888           0.909
+main offset (mV)      -0.35        -0.18        -0.20         -0.21           -0.18
+gated_tail (%)        3.19         3.12         2.36          4.38            2.14
+====================  ===========  ===========  ============  ==============  ===============
+
+At ss_cold_high the codes deck now gives its row a value: the shim's time
+reversal of section 7.1 (a) did not occur in this run, and its tool row
+leaves the pending list. Its cause in the solver's step control was not
+removed. At ff_hot_rc_high the reset conversion flips at 4.84 us, 115
+clocks into its ramp, 13 clocks from the saturation of the reset count.
+
 8 Model, logic and flow
 =======================
 
@@ -1015,6 +1071,23 @@ fall towards 0.6 V at full scale (section 4.2), and the shorter pair of
 section 4.5, with less VSG, moves it further. This stays open: the own
 row full_scale holds only the nominal point (+1.90 LSB at ff_hot).
 
+The same target on commit a7d96aa, with the pair at 70/0.4 (section 4.6)
+and the precharge driver of section 11.2, reads 0.00 to +2.53 LSB at ff_hot
+(3 of 20 seeds over 2 LSB, +2.25 to +2.53), 0.00 to +1.30 at tt, and
++0.01 to +1.57 at ss_cold except seed 18, whose reset conversion never
+flips. There the main preamp's gates were still 55 mV apart and falling
+1.5 mV a clock when auto-zero ended, after the precharge had left them
+100 mV apart, so auto-zero ended over 32 mV from settled and the reset
+ramp never reached the crossing. The code saturates at 1023, and the
+bench, which then finds only the signal flip, reads an error of 1023
+LSB. The same seed on commit 4c12a68, with the pair at 150/0.4, flipped
+in neither conversion (signoff sim of sweeps/column.toml at ss_cold), so
+the failure predates the pair change. No ss_cold seed failed on
+b91254f, whose netlist, and so whose draws, differ. It stands in signoff/pending, with no
+attempt made yet. The signoff command's environment matters here: the
+same deck run by ngspice without signoff's .spiceinit flips at cycle 217
+and reads +4.0 LSB.
+
 10.3 Window report after the row
 --------------------------------
 
@@ -1039,9 +1112,9 @@ than the run now fails the measurement.
 ---------------------------
 
 window.spice is a shared body (window_body.spice) with two thin decks,
-at 0.44 fC and at 2.6 fC. The own row window_full_scale reads 81.0, 77.0
-and 89.5 clocks at tt, ss_cold and ff_hot at column steps of 985, 995 and
-952 LSB (make window_seeds on commit b6f6af0).
+at 0.44 fC and at 2.6 fC. The own row window_full_scale reads 80.1, 75.0
+and 86.3 clocks at tt, ss_cold and ff_hot at column steps of 986, 994 and
+952 LSB (make signoff on commit a7d96aa).
 
 10.6 Model bench on a stuck converter
 -------------------------------------

@@ -381,6 +381,7 @@ cases found and their fixes are listed in the following table.
      - No bench held the window near full scale over mismatch, where it
        is widest: 93.3 clocks at ff_hot, 950 LSB.
      - medium
-     - Own rows over 20 seeds outside CI; a narrower pair met the margin
-       but broke start-up and was dropped (design notes 4.6).
+     - Own rows over 20 seeds outside CI; pair at W/L 70/0.4, 89.8
+       clocks; the start-up bench's comparators no longer sit metastable
+       in auto-zero (design notes 4.6).
      - make window_seeds; window_full_scale_seeds and _margin rows

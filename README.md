@@ -3,8 +3,8 @@
 wane-slope is one column of a 10-bit single-slope ADC for an always-on,
 duty-cycled CMOS image sensor on SKY130 at 1.8 V. Two identical PMOS-input
 preamps watch the same ramp and column line. The replica is auto-zeroed at
-a 1:1 mirror and run at 2:1, so it trips n*UT*ln2 (about 33 mV at the
-gates, 70 to 91 clocks with its delays) before the main one. Until it
+a 1:1 mirror and run at 2:1, so it trips n*UT*ln2 (about 35 mV at the
+gates, 70 to 90 clocks with its delays) before the main one. Until it
 trips, the main preamp's tail and the column's LSB counter are held off. A reset conversion always runs
 ungated, and digital double sampling subtracts it from the signal
 conversion. The analog blocks are hand-written SPICE on pfet_01v8,
@@ -67,9 +67,10 @@ made by `make figures` from the GDS that `make layout` writes.
 ## 2 Results
 
 The figures below come from the `signoff run` of every configuration
-inside `.ci/run`, on a clean clone of commit 0a1a6c3 with an empty HOME
-(wall time 22 min 23 s on 8 cores; verdicts SIGNOFF OPEN for the column,
-SIGNOFF PASS for the preamp and the current control). Every column bench
+by `make signoff` on commit a7d96aa (verdicts SIGNOFF OPEN for the column,
+SIGNOFF PASS for the preamp and the current control), and the rows over
+20 seeds marked outside CI from `make window_seeds` and `make
+full_scale_seeds` on the same commit. Every column bench
 simulates the extracted preamp and current control, with the second stage
 and the column load as schematics. Each figure is the worst over the
 corners that its row names (tt; ss_cold at 1.7 V and -20 C; ff_hot at
@@ -78,48 +79,49 @@ so. The datasheet (doc/datasheet.rst) gives the same table with its plots.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| column_tt and codes at 96, 160, 224 LSB (LSB) | within 2 | +0.10 to +0.56 | -0.26 to +0.24 | -0.18 to +0.41 | met |
+| column_tt and codes at 96, 160, 224 LSB (LSB) | within 2 | +0.08 to +0.53 | -0.43 to +0.27 | +0.42 to +0.87 | met |
 | gating, gated minus ungated code (LSB) | within 1 | 0 | | | met |
-| window, 20 seeds a corner (clocks) | 32 to 96 | 73.7 to 83.6 | 70.8 to 80.4 | 84.4 to 91.0 | met |
-| tail_settling (%) | within 2 | -0.05 | +0.05 | -0.01 | met |
-| wake, each bias current within 2% of final with the tail and load gates as sampled, vx and vxs not included (us) | at most 1 | 0.964 | 0.983 | 0.903 | met |
-| startup, 1 us supply ramp (us) | at most 5 | 1.25 | 2.90 | 1.24 | met |
-| stability, every loop (deg) | at least 60 | 100.9 | 94.7 | 102.7 | met |
-| noise, after double sampling, .noise estimate (uV) | at most 300 | 126.6 at 27 C, 132.7 at 85 C | | | met; stretch 150 met |
-| power, all blocks on (uW) | at most 25 | 23.67 | | | met |
-| pd_current (nA) | at most 50 | | | 1.42 | met |
-| tail_headroom, own row (V) | at least 0.15 | 0.254 | 0.206 | 0.296 | met |
-| full_scale near 1015 LSB, read after the ramp end, own row (LSB) | within 2 | +1.14 | +0.89 | +1.48 | met |
-| window_full_scale, window at 950 to 1000 LSB, own row (clocks) | 32 to 96 | 81.0 | 77.0 | 89.5 | met |
-| window_full_scale_seeds, the same over 20 seeds a corner, own row outside CI (clocks) | 32 to 96 | 75.6 to 85.2 | 72.5 to 81.8 | 86.7 to 93.3 | met |
-| window_full_scale_margin, the same held to 38 to 90, own row outside CI (clocks) | 38 to 90 | 75.6 to 85.2 | 72.5 to 81.8 | 86.7 to 93.3 | missed at ff_hot, open |
-| az_from_power_down, own row (mV) | within 5 | +0.04 | +1.15 | +0.04 | met |
-| dark_codes, 9 to 25 LSB, own row (LSB) | within 2 | -1.10 to 0.00 | -0.95 to -0.02 | -1.23 to -0.03 | met |
+| window, 20 seeds a corner (clocks) | 32 to 96 | 73.1 to 82.4 | 69.8 to 77.5 | 80.1 to 87.9 | met |
+| tail_settling (%) | within 2 | +0.03 | -0.14 | +0.07 | met |
+| wake, each bias current within 2% of final with the tail and load gates as sampled, vx and vxs not included (us) | at most 1 | 0.946 | 0.966 | 0.902 | met |
+| startup, 1 us supply ramp (us) | at most 5 | 1.25 | 1.62 | 1.24 | met |
+| stability, every loop (deg) | at least 60 | 100.8 | 95.0 | 99.2 | met |
+| noise, after double sampling, .noise estimate (uV) | at most 300 | 125.8 at 27 C, 130.5 at 85 C | | | met; stretch 150 met |
+| power, all blocks on (uW) | at most 25 | 23.63 | | | met |
+| pd_current (nA) | at most 50 | | | 1.41 | met |
+| tail_headroom, own row (V) | at least 0.15 | 0.216 | 0.170 | 0.257 | met |
+| full_scale near 1015 LSB, read after the ramp end, own row (LSB) | within 2 | +1.04 | +1.13 | +1.08 | met |
+| full_scale_seeds, the same over 20 seeds a corner, own row outside CI (LSB) | within 2 | 0.00 to +1.30 | +0.01 to +1.57; seed 18 reads 1023 | 0.00 to +2.53 | missed at ss_cold and ff_hot, open |
+| window_full_scale, window at 950 to 1000 LSB, own row (clocks) | 32 to 96 | 80.1 | 75.0 | 86.3 | met |
+| window_full_scale_seeds, the same over 20 seeds a corner, own row outside CI (clocks) | 32 to 96 | 74.8 to 83.7 | 70.8 to 78.3 | 81.5 to 89.8 | met |
+| window_full_scale_margin, the same held to 38 to 90, own row outside CI (clocks) | 38 to 90 | 74.8 to 83.7 | 70.8 to 78.3 | 81.5 to 89.8 | met |
+| az_from_power_down, own row (mV) | within 5 | +0.05 | -0.34 | +0.05 | met |
+| dark_codes, 9 to 25 LSB, own row (LSB) | within 2 | -0.13 to -0.01 | -0.95 to -0.03 | -0.21 to 0.00 | met |
 | replica_chatter, releases in the ramp holds, own row | at most 0 | 0 | 0 | 0 | met |
-| gated_share, main channel while gated, own row (%) | at most 10 | 1.40 | 1.76 | 1.70 | met |
-| rail_settling, vx and vxs, own row (mV) | within 10 | 2.9 | 5.6 | 3.5 | met |
-| startup_slow_supply, end of a 10 us supply ramp, own row (us) | at most 5 | 0.15 | 0.36 | 0.11 | met |
-| wake_high_supply, ss at 1.9 V and -20 C, own row (us) | at most 1 | | 0.930 | | met |
-| wake_margin, own row (us) | at most 0.9 | 0.964 | 0.983 | 0.903 | missed, open |
-| window_margin, 20 seeds a corner, own row (clocks) | 38 to 90 | 73.7 to 83.6 | 70.8 to 80.4 | 84.4 to 91.0 | missed at ff_hot, open |
+| gated_share, main channel while gated, own row (%) | at most 10 | 1.18 | 1.76 | 1.71 | met |
+| rail_settling, vx and vxs, own row (mV) | within 10 | 2.4 | 4.7 | 3.5 | met |
+| startup_slow_supply, end of a 10 us supply ramp, own row (us) | at most 5 | 0.15 | 0.23 | 0.11 | met |
+| wake_high_supply, ss at 1.9 V and -20 C, own row (us) | at most 1 | | 0.923 | | met |
+| wake_margin, own row (us) | at most 0.9 | 0.946 | 0.966 | 0.902 | missed, open |
+| window_margin, 20 seeds a corner, own row (clocks) | 38 to 90 | 73.1 to 82.4 | 69.8 to 77.5 | 80.1 to 87.9 | met |
 | main_recovery, dip after ungating, 20 seeds, own row (clocks) | at most 10 | 0 | 0 | 0 | met |
-| preamp replica_offset, 20 seeds, block row (mV) | 25 to 43 | 37.1 to 40.5 | 36.8 to 40.4 | 39.3 to 42.4 | met |
-| preamp main_offset, 20 seeds, block row (mV) | within 2 | -0.29 to -0.20 | -0.52 to -0.30 | -0.28 to -0.20 | met |
+| preamp replica_offset, 20 seeds, block row (mV) | 25 to 43 | 36.2 to 41.5 | 34.8 to 40.4 | 37.3 to 42.1 | met |
+| preamp main_offset, 20 seeds, block row (mV) | within 2 | -0.21 to -0.14 | -0.48 to -0.26 | -0.20 to -0.15 | met |
 | current_control gated_tail, block row (%) | at most 10 | 2.74 | 3.19 | 2.79 | met |
 | dnl, model (LSB) | within 0.5 | -0.12 | -0.12 | -0.12 | met |
-| inl, model (LSB) | within 1 | +0.16 | -0.10 | +0.57 | met |
-| model_agreement, model minus transistor window (clocks) | within 4 | -0.09 | -0.05 | +0.40 | met |
-| toggle_cut at mid-scale, model, stretch (%) | at least 80 | 76.4 | 75.9 | 74.6 | stretch missed |
-| model_window, own row (clocks) | 32 to 96 | 79.3 | | | met |
+| inl, model (LSB) | within 1 | -0.11 | +0.11 | +0.28 | met |
+| model_agreement, model minus transistor window (clocks) | within 4 | -0.05 | -0.16 | +0.34 | met |
+| toggle_cut at mid-scale, model, stretch (%) | at least 80 | 76.3 | 76.3 | 75.2 | stretch missed |
+| model_window, own row (clocks) | 32 to 96 | 78.8 | | | met |
 | window_report_dark, TM=10 report of a dark column read after the row, own row (clocks) | 0 | 0 | | | met |
-| window_report_agreement, report minus window at 160 LSB, own row (clocks) | within 2 | -0.47 | | | met |
+| window_report_agreement, report minus window at 160 LSB, own row (clocks) | within 2 | +0.08 | | | met |
 | logic_bench failures, checks, reset unknowns | 0, 100 min, 0 | 0, 1280, 0 | | | met |
 | logic_lr, logic_lr_checks, low-resolution cases of the logic bench, own rows | 0, 400 min | 0, 478 | | | met |
 | flow setup and hold slack (ns), route violations | 0 min, 0 min, 0 | 8.65, 0.130, 0 | | | met |
-| gating_saving, row-average power saved by gating, one row at 512 LSB, own row (%) | at least 10 | 12.3 | | | met |
-| lr_codes, lead's code error in low-resolution rows minus full mode, own row (LSB) | within 1 | -0.27 | | | met |
+| gating_saving, row-average power saved by gating, one row at 512 LSB, own row (%) | at least 10 | 12.4 | | | met |
+| lr_codes, lead's code error in low-resolution rows minus full mode, own row (LSB) | within 1 | +0.68 | | | met |
 | lr_follower, follower's code minus its lead's, own row (LSB) | 0 | 0 | | | met |
-| lr_power, pair in low-resolution mode, share of full mode, own row (%) | at most 27 | 26.3 | | | met |
+| lr_power, pair in low-resolution mode, share of full mode, own row (%) | at most 27 | 25.9 | | | met |
 | lr_toggles, pair's LSB toggles in low-resolution mode, share of full mode, model, own row (%) | 24 to 26 | 25.0 | | | met |
 
 Both drawn blocks pass DRC (the kit's KLayout deck and Magic's full
@@ -135,18 +137,19 @@ trip point and at a rail, and the reference loop (loop gain below one at
 every frequency, reported as 180 degrees), each opened at one device in a
 copy of the netlist under test with the real preamps and second stages as
 loads. The noise figure is an estimate from .noise, input-referred after
-double sampling, because ngspice has no periodic noise analysis. Two own
-rows that hold margins inside the specification's limits are missed: the
-wake is 0.964 and 0.983 us at tt and ss_cold against 0.9 us, and 2 of
-the 20 ff_hot window seeds read 90.2 and 91.0 clocks against 90. Near
-full scale (`make window_seeds`, outside CI, on commit b6f6af0) 12 of
-the 20 ff_hot seeds read 90.26 to 93.34 clocks against the same 90, inside
-the specification's 96. signoff/pending gives their figures and the
-attempts made. The runs at
-the crossings of the ranges (`make crossings`) and the full-scale run
-over 20 seeds (`make full_scale_seeds`) are tabulated in the design
-notes. They were made before the column's precharge driver took the
-column's own power-down (design notes 11.2), and were not repeated.
+double sampling, because ngspice has no periodic noise analysis. One own
+row that holds a margin inside the specification's limits is missed: the
+wake is 0.946 and 0.966 us at tt and ss_cold against 0.9 us.
+signoff/pending gives its figures and the attempts made. The window near
+full scale over 20 seeds a corner (`make window_seeds`, outside CI) reads
+at most 89.8 clocks, at ff_hot, inside both its 96-clock limit and the
+90-clock margin. The runs at
+the crossings of the ranges (`make crossings`, every row met but the
+wake margin) and the full-scale run over 20 seeds (`make
+full_scale_seeds`) on commit a7d96aa are tabulated in the design notes.
+The full-scale row over seeds misses: 3 of 20 ff_hot seeds read +2.25
+to +2.53 LSB, and one ss_cold seed's reset conversion never flips, as
+signoff/pending gives.
 
 The low-resolution mode and the gating are judged on whole rows with the
 real logic, at a 512 LSB step at tt, in the same run. One column
