@@ -247,8 +247,8 @@ and sample switches open, its .noise output at the second-stage gain node
 is referred to the column line by the flat-band gain, and the spectrum is
 weighted by the double-sampling transfer (4 sin^2(pi f T) with T = 5 us).
 The pixel's own noise is excluded. The estimate is 125.8 uV rms at 27 C
-and 130.5 uV at 85 C, against 300 uV and the 150 uV stretch goal. A 43 fF
-load on each second stage's gain node sets the noise band (365 kHz at the
+and 130.5 uV at 85 C (make signoff on commit a7d96aa), against 300 uV
+and the 150 uV stretch goal. A 43 fF load on each second stage's gain node sets the noise band (365 kHz at the
 trip point). The density at the input and after double sampling is shown
 in the following plot.
 
@@ -303,8 +303,9 @@ ungating at every corner, as the following plot shows.
 
 After power-down each bias current is within 2% of its final value, with
 the tail and load gates as sampled, within 0.946, 0.966 and 0.902 us at
-tt, ss_cold and ff_hot, and within 0.923 us at ss, 1.9 V, -20 C. The vx
-and vxs rails are not part of this figure. The reference, the sampled
+tt, ss_cold and ff_hot, and within 0.923 us at ss, 1.9 V, -20 C (make
+signoff on commit a7d96aa). The vx and vxs rails are not part of this
+figure. The reference, the sampled
 tails and the column load are within 2% by 0.905 us, and the reference
 is within 0.03% of its final current when sampling ends. The last to
 settle is the second-stage load line, kicked when the second stages
